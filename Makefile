@@ -1,0 +1,50 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+WORDS ?= tables/cos32.hex
+CONFIG := signoff/sevrow.toml
+BENCHES := read power standby modes
+
+.PHONY: rom rtl test check typical corners layout model datasheet clean
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+rom: $(VENV)/done
+	$(PY) -m sevrow.encode $(WORDS)
+
+tables/cos32.hex: tables/gen_cos32.py
+	$(PYTHON) tables/gen_cos32.py
+
+rtl: build/rtl/sevrow_ctrl.vvp
+
+build/rtl/sevrow_ctrl.vvp: rtl/sevrow_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/sevrow_ctrl.sv
+
+test: $(VENV)/done
+	$(PY) -m pytest -q tests
+
+# tests, then every sign-off configuration; only SIGNOFF PASS is signed off
+check: rom rtl test
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+typical: rom rtl
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+corners: rom rtl
+	signoff run $(CONFIG)
+
+layout model datasheet:
+	@echo "make $@: not built yet" >&2
+	@exit 1
+
+clean:
+	rm -rf build

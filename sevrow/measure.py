@@ -1,0 +1,319 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sevrow.encode import TableError, read_words
+
+WIDTH = 16
+ADDRESS_BITS = 5
+TAP_BITS = 3
+
+DOUT = [f"dout{b}" for b in range(WIDTH)]
+BITLINES = [f"bl{b}" for b in range(WIDTH)]
+REFERENCES = [f"ref{b}" for b in range(WIDTH)]
+ADDRESS = [f"a{b}" for b in reversed(range(ADDRESS_BITS))]
+TAP = [f"tap{b}" for b in reversed(range(TAP_BITS))]
+READ_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *TAP, *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
+
+# logic levels mean nothing while the supply ramps up, so crossings below this supply are dropped
+MIN_SUPPLY = 1.0
+ADDRESS_LEAD = 0.1e-9
+DATA_LEAD = 1e-9
+LAST_READ_MIN = 20e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    time: np.ndarray
+    columns: dict
+
+    def __getitem__(self, name):
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise MeasureError(f"no column {name!r}") from None
+
+    def require(self, names):
+        missing = [name for name in names if name not in self.columns]
+        if missing:
+            raise MeasureError(f"missing columns: {' '.join(missing)}")
+
+
+@dataclass
+class Read:
+    rise: float
+    sample: float
+    address: int
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def load(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: needs a header and at least two rows")
+    names = lines[0][1]
+    if is_number(names[0]):
+        raise MeasureError(f"{path}: first line is data, not vector names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in the header")
+
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+    try:
+        data = np.array([fields for _, fields in lines[1:]], dtype=float)
+    except ValueError:
+        data = None
+    if data is None or not np.all(np.isfinite(data)):
+        for number, fields in lines[1:]:
+            try:
+                row = np.array(fields, dtype=float)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+            if not np.all(np.isfinite(row)):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+
+    data = data.T
+    if np.any(np.diff(data[0]) < 0):
+        raise MeasureError(f"{path}: {names[0]} goes backwards")
+    return Record(data[0], dict(zip(names[1:], data[1:])))
+
+
+def crossings(time, values, threshold):
+    """Times and directions (+1 rising, -1 falling) at which values cross threshold."""
+    above = np.asarray(values - threshold, dtype=float)
+    high = above > 0
+    result = []
+    for i in np.flatnonzero(high[1:] != high[:-1]):
+        d0, d1 = above[i], above[i + 1]
+        t = time[i] + (time[i + 1] - time[i]) * (-d0) / (d1 - d0)
+        result.append((float(t), 1 if high[i + 1] else -1))
+    return result
+
+
+def value_at(time, values, t):
+    return float(np.interp(t, time, values))
+
+
+def threshold(record):
+    return record["vdd"] / 2
+
+
+def edges(record, name, direction=None):
+    times = []
+    for t, sense in crossings(record.time, record[name], threshold(record)):
+        if value_at(record.time, record["vdd"], t) < MIN_SUPPLY:
+            continue
+        if direction is None or sense == direction:
+            times.append(t)
+    return times
+
+
+def rises(record, name):
+    return edges(record, name, 1)
+
+
+def falls(record, name):
+    return edges(record, name, -1)
+
+
+def logic_at(record, name, t):
+    return value_at(record.time, record[name], t) > value_at(record.time, record["vdd"], t) / 2
+
+
+def bus_at(record, names, t):
+    """Integer value of a bus whose names are listed most significant bit first."""
+    value = 0
+    for name in names:
+        value = value << 1 | logic_at(record, name, t)
+    return value
+
+
+def reset_release(record):
+    released = rises(record, "rst_n")
+    if not released:
+        raise MeasureError("RST_N never rises")
+    return released[0]
+
+
+def ready_time(record):
+    start = reset_release(record)
+    ready = [t for t in rises(record, "ready") if t > start]
+    faults = [t for t in rises(record, "fault") if t > start]
+    if faults and (not ready or faults[0] < ready[0]):
+        raise MeasureError(f"FAULT rises at {faults[0] * 1e9:.3f} ns, before READY")
+    if not ready:
+        raise MeasureError("READY never rises after RST_N")
+    if logic_at(record, "fault", ready[0]):
+        raise MeasureError("FAULT is high when READY rises")
+    return ready[0]
+
+
+def calibration(record):
+    start = reset_release(record)
+    ready = ready_time(record)
+    cycles = sum(1 for t in rises(record, "clk") if start < t < ready)
+
+    # TAP and READY switch on the same controller edge, so TAP is read at the next CLK rise
+    later = [t for t in rises(record, "clk") if t > ready]
+    when = later[0] - ADDRESS_LEAD if later else record.time[-1]
+    return cycles, bus_at(record, TAP, when) - 1
+
+
+def reads(record):
+    ready = ready_time(record)
+    clock = [t for t in rises(record, "clk") if t > ready]
+    end = record.time[-1]
+    result = []
+    for i, rise in enumerate(clock):
+        if i + 1 < len(clock):
+            sample = clock[i + 1] - DATA_LEAD
+        elif end - rise >= LAST_READ_MIN:
+            sample = end
+        else:
+            continue
+        result.append(Read(rise, sample, bus_at(record, ADDRESS, rise - ADDRESS_LEAD)))
+    return result
+
+
+def data_at(record, t):
+    return bus_at(record, [DOUT[b] for b in reversed(range(WIDTH))], t)
+
+
+def access_time(record, read, word):
+    worst = 0.0
+    data = data_at(record, read.sample)
+    for b in range(WIDTH):
+        if (data ^ word) >> b & 1:
+            continue
+        times = [t for t in edges(record, DOUT[b]) if read.rise < t <= read.sample]
+        if times:
+            worst = max(worst, times[-1] - read.rise)
+    return worst
+
+
+def distances(record, word, start, stop=None):
+    """Signed bitline distance from the reference per bit in volts, positive when the bit reads right.
+
+    At a single time when stop is None, else the minimum over [start, stop].
+    """
+    if stop is None:
+        times = np.array([start])
+    else:
+        inside = record.time[(record.time > start) & (record.time < stop)]
+        times = np.concatenate(([start], inside, [stop]))
+    result = []
+    for b in range(WIDTH):
+        bitline = np.interp(times, record.time, record[BITLINES[b]])
+        reference = np.interp(times, record.time, record[REFERENCES[b]])
+        sign = 1 if word >> b & 1 else -1
+        result.append(float(np.min(sign * (bitline - reference))))
+    return result
+
+
+def sense_window(record, read):
+    enable = [t for t in rises(record, "sae") if read.rise < t < read.sample]
+    if not enable:
+        raise MeasureError(f"SAE never rises in the read of word {read.address} at {read.rise * 1e9:.3f} ns")
+    ends = [t for t in falls(record, "sae") if enable[0] < t < read.sample]
+    return enable[0], ends[0] if ends else read.sample
+
+
+def power_down_changes(record):
+    start = reset_release(record)
+    count = 0
+    for name in DOUT:
+        count += sum(1 for t in edges(record, name) if t > start and logic_at(record, "pd", t))
+    return count
+
+
+def read_figures(record, words):
+    record.require(READ_COLUMNS)
+    cycles, first_tap = calibration(record)
+
+    counted = reads(record)
+    addresses = {read.address for read in counted}
+    if len(counted) < len(words) or len(addresses) < len(words):
+        raise MeasureError(f"{len(counted)} reads of {len(addresses)} addresses, need every one of {len(words)}")
+
+    errors = 0
+    access = 0.0
+    least = math.inf
+    swing = 0.0
+    decide = math.inf
+    for read in counted:
+        word = words[read.address]
+        errors += data_at(record, read.sample) != word
+        access = max(access, access_time(record, read, word))
+
+        enable, disable = sense_window(record, read)
+        at_enable = distances(record, word, enable)
+        least = min(least, *at_enable)
+        zeros = [d for b, d in enumerate(at_enable) if not word >> b & 1]
+        swing = max(swing, *zeros) if zeros else swing
+        decide = min(decide, *distances(record, word, enable, disable))
+
+    return {
+        "cal_cycles": cycles,
+        "first_tap": first_tap,
+        "errors": errors,
+        "reads": len(counted),
+        "access_ns": access * 1e9,
+        "min_mv": least * 1e3,
+        "swing_mv": swing * 1e3,
+        "decide_mv": decide * 1e3,
+        "pd_changes": power_down_changes(record),
+    }
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        text = f"{value:d}" if isinstance(value, int) else f"{value:.4f}"
+        lines.append(f"{name} = {text}\n")
+    return "".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sevrow.measure", description="figures from a recorded read bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    read_command = commands.add_parser("read", help="figures of the read bench")
+    read_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
+    read_command.add_argument("--words", required=True, help="hex word table the array holds")
+    args = parser.parse_args(argv)
+
+    try:
+        words = read_words(args.words)
+        figures = read_figures(load(args.file), words)
+    except (MeasureError, TableError) as error:
+        print(f"sevrow.measure: error: {error}", file=sys.stderr)
+        return 2
+
+    sys.stdout.write(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

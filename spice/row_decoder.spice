@@ -1,0 +1,76 @@
+* 4-to-16 static nand row decoder, gated by wlen, with word-line drivers
+.subckt row_decoder al1 al2 al3 al4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* one row: nand3 of the two predecoded lines and wlen, then the word-line driver
+.subckt wl_row pa pb wlen wl vdd vss
+xmn1 wlb wlen n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmn2 n1 pa n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmn3 n2 pb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmp1 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmp2 wlb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmp3 wlb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* p 8/0.25: 16 cell gates (about 280 fF) and 8 fF of wire to 90% within the 1.2 ns budget at ss_hot
+xmdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends wl_row
+
+* 2-to-4 predecoder: nand2 and inverter
+.subckt predecode2 x y out vdd vss
+xmn1 outb x n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn2 n1 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp1 outb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp2 outb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives four nand3 inputs and about 15 um of wire
+xmn3 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp3 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends predecode2
+
+.subckt inv_min a y vdd vss
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends inv_min
+
+* address complements
+xi1 al1 al1b vdd vss inv_min
+xi2 al2 al2b vdd vss inv_min
+xi3 al3 al3b vdd vss inv_min
+xi4 al4 al4b vdd vss inv_min
+
+* predecoded lines
+xpa0 al1b al2b pa0 vdd vss predecode2
+xpa1 al1 al2b pa1 vdd vss predecode2
+xpa2 al1b al2 pa2 vdd vss predecode2
+xpa3 al1 al2 pa3 vdd vss predecode2
+xpb0 al3b al4b pb0 vdd vss predecode2
+xpb1 al3 al4b pb1 vdd vss predecode2
+xpb2 al3b al4 pb2 vdd vss predecode2
+xpb3 al3 al4 pb3 vdd vss predecode2
+cwpa0 pa0 vss 3f
+cwpa1 pa1 vss 3f
+cwpa2 pa2 vss 3f
+cwpa3 pa3 vss 3f
+cwpb0 pb0 vss 3f
+cwpb1 pb1 vss 3f
+cwpb2 pb2 vss 3f
+cwpb3 pb3 vss 3f
+* wlen runs along all 16 rows
+cwwlen wlen vss 6f
+
+* rows, row = al1 + 2 al2 + 4 al3 + 8 al4
+xrow0 pa0 pb0 wlen wl0 vdd vss wl_row
+xrow1 pa1 pb0 wlen wl1 vdd vss wl_row
+xrow2 pa2 pb0 wlen wl2 vdd vss wl_row
+xrow3 pa3 pb0 wlen wl3 vdd vss wl_row
+xrow4 pa0 pb1 wlen wl4 vdd vss wl_row
+xrow5 pa1 pb1 wlen wl5 vdd vss wl_row
+xrow6 pa2 pb1 wlen wl6 vdd vss wl_row
+xrow7 pa3 pb1 wlen wl7 vdd vss wl_row
+xrow8 pa0 pb2 wlen wl8 vdd vss wl_row
+xrow9 pa1 pb2 wlen wl9 vdd vss wl_row
+xrow10 pa2 pb2 wlen wl10 vdd vss wl_row
+xrow11 pa3 pb2 wlen wl11 vdd vss wl_row
+xrow12 pa0 pb3 wlen wl12 vdd vss wl_row
+xrow13 pa1 pb3 wlen wl13 vdd vss wl_row
+xrow14 pa2 pb3 wlen wl14 vdd vss wl_row
+xrow15 pa3 pb3 wlen wl15 vdd vss wl_row
+.ends row_decoder

@@ -1,0 +1,197 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sevrow.encode import read_words
+from sevrow.measure import (
+    READ_COLUMNS, MeasureError, bus_at, crossings, load, main, read_figures, value_at,
+)
+
+TABLE = Path(__file__).resolve().parents[1] / "tables" / "cos32.hex"
+WORDS = read_words(TABLE)
+
+NS = 1e-9
+VDD = 1.8
+REF = 1.55
+PERIOD = 50 * NS
+EDGE = 0.1 * NS
+CAL_RISES = 7
+
+
+class Bench:
+    """Piecewise-linear read bench waveforms written as ngspice wrdata."""
+
+    def __init__(self):
+        self.points = {name: [(0.0, 0.0)] for name in READ_COLUMNS}
+        for name, level in [("vdd", VDD), *[(f"bl{b}", VDD) for b in range(16)], *[(f"ref{b}", REF) for b in range(16)]]:
+            self.points[name].append((5 * NS, level))
+
+    def step(self, name, t, value):
+        self.ramp(name, t, value, EDGE)
+
+    def ramp(self, name, t, value, duration):
+        self.points[name] += [(t, self.points[name][-1][1]), (t + duration, value)]
+
+    def bus(self, prefix, width, t, value):
+        for b in range(width):
+            self.step(f"{prefix}{b}", t, VDD * (value >> b & 1))
+
+    def write(self, path, end, drop=()):
+        names = [name for name in READ_COLUMNS if name not in drop]
+        time = np.unique([t for name in names for t, _ in self.points[name]] + [end])
+        time = time[time <= end]
+        columns = [np.interp(time, *zip(*self.points[name])) for name in names]
+        lines = [" " + "".join(f"{name:<16}" for name in ["time", *names])]
+        for row in zip(time, *columns):
+            lines.append(" " + "  ".join(f"{value:.8e}" for value in row))
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitch=False, fault=False, ready=True):
+    """Calibration, reads of words 0 to 31, a power-down pulse with the clock stopped, a read of word 5.
+
+    access, low and droop map a read index to the access time (ns), the '0' distance at SAE (V)
+    and the least '1' distance while SAE is high (V). corrupt maps a read index to a bit mask.
+    """
+    access, low, droop, corrupt = access or {}, low or {}, droop or {}, corrupt or {}
+    b = Bench()
+    b.step("rst_n", 10 * NS, VDD)
+
+    rises = [20 * NS + k * PERIOD for k in range(CAL_RISES + 32)]
+    rises = (rises + [rises[-1] + 200 * NS])[:CAL_RISES + reads]
+    for t in rises:
+        b.step("clk", t, VDD)
+        b.step("clk", t + PERIOD / 2, 0)
+
+    # controller outputs switch 2 ns after the last calibration rise
+    done = rises[CAL_RISES - 1] + 2 * NS
+    b.step("fault" if fault else "ready", done, VDD if ready else 0)
+    b.bus("tap", 3, done, 3)
+
+    data = 0
+    for i, rise in enumerate(rises[CAL_RISES:]):
+        if i == 32:
+            start = rises[-2] + 30 * NS
+            b.step("pd", start, VDD)
+            if glitch:
+                b.step("dout3", start + 50 * NS, VDD * (1 - (data >> 3 & 1)))
+                b.step("dout3", start + 52 * NS, VDD * (data >> 3 & 1))
+            b.step("pd", start + 100 * NS, 0)
+
+        address = i if i < 32 else 5
+        word = WORDS[address]
+        b.bus("a", 5, rise - PERIOD / 2, address)
+        b.step("sae", rise + 3 * NS, VDD)
+        b.step("sae", rise + 5 * NS, 0)
+        for bit in range(16):
+            line = f"bl{bit}"
+            if not word >> bit & 1:
+                b.ramp(line, rise + 1 * NS, REF - low.get(i, 0.2), 2 * NS)
+                b.ramp(line, rise + 6 * NS, VDD, 1 * NS)
+            elif i in droop and bit == (word & -word).bit_length() - 1:
+                b.ramp(line, rise + 3.5 * NS, REF + droop[i], 0.5 * NS)
+                b.ramp(line, rise + 4.2 * NS, VDD, 0.5 * NS)
+        data = word ^ corrupt.get(i, 0)
+        b.bus("dout", 16, rise + access.get(i, 2.0) * NS, data)
+
+    return b.write(path / "read.txt", rises[-1] + 40 * NS)
+
+
+def figures(path):
+    return read_figures(load(path), WORDS)
+
+
+def test_crossings_direction_and_time():
+    time = np.array([0.0, 1.0, 2.0])
+    assert crossings(time, np.array([0.0, 1.0, 0.0]), 0.25) == [(0.25, 1), (1.75, -1)]
+    assert crossings(time, np.array([1.0, 0.0, 1.0]), np.array([0.5, 0.5, 0.5])) == [(0.5, -1), (1.5, 1)]
+    assert value_at(time, np.array([0.0, 2.0, 4.0]), 1.25) == 2.5
+
+
+def test_clean_bench(tmp_path):
+    result = figures(bench(tmp_path))
+    assert result["cal_cycles"] == CAL_RISES
+    assert result["first_tap"] == 2
+    assert result["errors"] == 0
+    assert result["reads"] == 33
+    assert result["access_ns"] == pytest.approx(2.0, abs=1e-6)
+    assert result["min_mv"] == pytest.approx(200, abs=1e-6)
+    assert result["swing_mv"] == pytest.approx(200, abs=1e-6)
+    assert result["decide_mv"] == pytest.approx(200, abs=1e-6)
+    assert result["pd_changes"] == 0
+
+
+def test_bus_order(tmp_path):
+    record = load(bench(tmp_path))
+    t = 20 * NS + (CAL_RISES + 6) * PERIOD - 0.1 * NS
+    assert bus_at(record, ["a4", "a3", "a2", "a1", "a0"], t) == 6
+    assert bus_at(record, ["tap2", "tap1", "tap0"], t) == 3
+
+
+@pytest.mark.parametrize("order", [(3, 20), (20, 3)])
+def test_worst_is_picked(tmp_path, order):
+    first, second = order
+    result = figures(bench(
+        tmp_path,
+        access={first: 6.0, second: 4.0},
+        low={first: 0.12, second: 0.15, 30: 0.3},
+        droop={first + 1: 0.06, second + 1: 0.09},
+    ))
+    assert result["access_ns"] == pytest.approx(6.0, abs=1e-6)
+    assert result["min_mv"] == pytest.approx(120, abs=1e-6)
+    assert result["swing_mv"] == pytest.approx(300, abs=1e-6)
+    assert result["decide_mv"] == pytest.approx(60, abs=1e-6)
+
+
+def test_wrong_data_and_power_down(tmp_path):
+    # read 12 settles 0.5 ns after its sample point
+    result = figures(bench(tmp_path, corrupt={9: 0x0100}, access={12: 49.5}, glitch=True))
+    assert result["errors"] == 2
+    assert result["pd_changes"] == 2
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"reads": 20}, "20 reads"),
+    ({"fault": True}, "FAULT"),
+    ({"ready": False}, "READY never rises"),
+])
+def test_bench_failures(tmp_path, case, message):
+    with pytest.raises(MeasureError, match=message):
+        figures(bench(tmp_path, **case))
+
+
+def garble(path, edit):
+    lines = path.read_text().splitlines()
+    lines[40] = edit(lines[40])
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda line: line.replace("e", "x", 3), "not a number"),
+    (lambda line: line.rsplit(None, 1)[0], "fields"),
+])
+def test_garbled_row(tmp_path, edit, message):
+    with pytest.raises(MeasureError, match=message):
+        load(garble(bench(tmp_path), edit))
+
+
+def test_missing_column(tmp_path):
+    b = Bench()
+    path = b.write(tmp_path / "read.txt", 100 * NS, drop=["ref7"])
+    with pytest.raises(MeasureError, match="ref7"):
+        figures(path)
+
+
+def test_command_line(tmp_path, capsys):
+    assert main(["read", str(bench(tmp_path)), "--words", str(TABLE)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in out] == [
+        "cal_cycles", "first_tap", "errors", "reads", "access_ns", "min_mv", "swing_mv", "decide_mv", "pd_changes",
+    ]
+    assert "errors = 0" in out
+
+    assert main(["read", str(tmp_path / "absent.txt"), "--words", str(TABLE)]) != 0
+    assert "no such file" in capsys.readouterr().err
