@@ -17,6 +17,7 @@ BITLINES = [f"bl{b}" for b in range(WIDTH)]
 REFERENCES = [f"ref{b}" for b in range(WIDTH)]
 ADDRESS = [f"a{b}" for b in reversed(range(ADDRESS_BITS))]
 TAP = [f"tap{b}" for b in reversed(range(TAP_BITS))]
+FIXED_COLUMNS = ["vdd", "clk", "rst_n", *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
 READ_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *TAP, *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
 
 # logic levels mean nothing while the supply ramps up, so crossings below this supply are dropped
@@ -182,9 +183,10 @@ def calibration(record):
     return cycles, bus_at(record, TAP, when) - 1
 
 
-def reads(record):
-    ready = ready_time(record)
-    clock = [t for t in rises(record, "clk") if t > ready]
+def reads(record, start=None):
+    if start is None:
+        start = ready_time(record)
+    clock = [t for t in rises(record, "clk") if t > start]
     end = record.time[-1]
     result = []
     for i, rise in enumerate(clock):
@@ -288,6 +290,29 @@ def read_figures(record, words):
     }
 
 
+def word_figures(record, words, counted):
+    """Errors, worst access and worst distance at SAE over reads that cover every word."""
+    addresses = {read.address for read in counted}
+    if len(counted) < len(words) or len(addresses) < len(words):
+        raise MeasureError(f"{len(counted)} reads of {len(addresses)} addresses, need every one of {len(words)}")
+
+    errors = 0
+    access = 0.0
+    least = math.inf
+    for read in counted:
+        word = words[read.address]
+        errors += data_at(record, read.sample) != word
+        access = max(access, access_time(record, read, word))
+        enable, _ = sense_window(record, read)
+        least = min(least, *distances(record, word, enable))
+    return {"errors": errors, "reads": len(counted), "access_ns": access * 1e9, "min_mv": least * 1e3}
+
+
+def fixed_figures(record, words):
+    record.require(FIXED_COLUMNS)
+    return word_figures(record, words, reads(record, reset_release(record)))
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
@@ -302,11 +327,15 @@ def main(argv=None):
     read_command = commands.add_parser("read", help="figures of the read bench")
     read_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
     read_command.add_argument("--words", required=True, help="hex word table the array holds")
+    fixed_command = commands.add_parser("fixed", help="figures of a read with the tap held by the bench")
+    fixed_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
+    fixed_command.add_argument("--words", required=True, help="hex word table the array holds")
     args = parser.parse_args(argv)
+    measures = {"read": read_figures, "fixed": fixed_figures}
 
     try:
         words = read_words(args.words)
-        figures = read_figures(load(args.file), words)
+        figures = measures[args.command](load(args.file), words)
     except (MeasureError, TableError) as error:
         print(f"sevrow.measure: error: {error}", file=sys.stderr)
         return 2

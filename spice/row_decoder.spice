@@ -2,16 +2,19 @@
 .subckt row_decoder al1 al2 al3 al4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * one row: nand3 of the two predecoded lines and wlen, then the word-line driver
+* nand3 n 2.2 in series and p 1.8 drive the driver's 16 um gate at a fan-out of about 4
 .subckt wl_row pa pb wlen wl vdd vss
-xmn1 wlb wlen n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn2 n1 pa n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn3 n2 pb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmp1 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmp2 wlb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmp3 wlb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* p 8/0.25: 16 cell gates (about 280 fF) and 8 fF of wire to 90% within the 1.2 ns budget at ss_hot
+xmn1 wlb wlen n1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmn2 n1 pa n2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmn3 n2 pb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmp1 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmp2 wlb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmp3 wlb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* p 16/0.25: a row whose 16 cells all conduct adds about 290 fF of channel charge, and at p 8 it rose 0.39 ns
+* later than the check row at ss_hot, swing the replica does not see. p 16 takes the far end to 90% in 0.85 ns at
+* ss_hot with every cell on and cuts that spread to 0.19 ns
 xmdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends wl_row
 
 * 2-to-4 predecoder: nand2 and inverter

@@ -5,7 +5,7 @@ import pytest
 
 from sevrow.encode import read_words
 from sevrow.measure import (
-    READ_COLUMNS, MeasureError, bus_at, crossings, load, main, read_figures, value_at,
+    READ_COLUMNS, MeasureError, bus_at, crossings, fixed_figures, load, main, read_figures, value_at,
 )
 
 TABLE = Path(__file__).resolve().parents[1] / "tables" / "cos32.hex"
@@ -49,7 +49,8 @@ class Bench:
         return path
 
 
-def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitch=False, fault=False, ready=True):
+def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitch=False, fault=False, ready=True,
+          cal_rises=CAL_RISES):
     """Calibration, reads of words 0 to 31, a power-down pulse with the clock stopped, a read of word 5.
 
     access, low and droop map a read index to the access time (ns), the '0' distance at SAE (V)
@@ -59,19 +60,19 @@ def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitc
     b = Bench()
     b.step("rst_n", 10 * NS, VDD)
 
-    rises = [20 * NS + k * PERIOD for k in range(CAL_RISES + 32)]
-    rises = (rises + [rises[-1] + 200 * NS])[:CAL_RISES + reads]
+    rises = [20 * NS + k * PERIOD for k in range(cal_rises + 32)]
+    rises = (rises + [rises[-1] + 200 * NS])[:cal_rises + reads]
     for t in rises:
         b.step("clk", t, VDD)
         b.step("clk", t + PERIOD / 2, 0)
 
     # controller outputs switch 2 ns after the last calibration rise
-    done = rises[CAL_RISES - 1] + 2 * NS
+    done = rises[cal_rises - 1] + 2 * NS
     b.step("fault" if fault else "ready", done, VDD if ready else 0)
     b.bus("tap", 3, done, 3)
 
     data = 0
-    for i, rise in enumerate(rises[CAL_RISES:]):
+    for i, rise in enumerate(rises[cal_rises:]):
         if i == 32:
             start = rises[-2] + 30 * NS
             b.step("pd", start, VDD)
@@ -195,3 +196,35 @@ def test_command_line(tmp_path, capsys):
 
     assert main(["read", str(tmp_path / "absent.txt"), "--words", str(TABLE)]) != 0
     assert "no such file" in capsys.readouterr().err
+
+
+def fixed(path):
+    return fixed_figures(load(path), WORDS)
+
+
+def test_fixed_tap_clean(tmp_path):
+    result = fixed(bench(tmp_path, reads=32, cal_rises=0))
+    assert result == pytest.approx({"errors": 0, "reads": 32, "access_ns": 2.0, "min_mv": 200.0}, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(4, 17), (17, 4)])
+def test_fixed_tap_worst(tmp_path, order):
+    first, second = order
+    result = fixed(bench(tmp_path, reads=32, cal_rises=0, access={first: 7.0, second: 3.0},
+                         low={first: 0.09, second: 0.14}, corrupt={second: 0x8000}))
+    assert result["errors"] == 1
+    assert result["access_ns"] == pytest.approx(7.0, abs=1e-6)
+    assert result["min_mv"] == pytest.approx(90, abs=1e-6)
+
+
+def test_fixed_tap_needs_every_word(tmp_path):
+    with pytest.raises(MeasureError, match="need every one"):
+        fixed(bench(tmp_path, reads=20, cal_rises=0))
+
+
+def test_fixed_tap_command_line(tmp_path, capsys):
+    path = Bench().write(tmp_path / "fixed.txt", 100 * NS, drop=["sae"])
+    assert main(["fixed", str(path), "--words", str(TABLE)]) != 0
+    assert "sae" in capsys.readouterr().err
+    assert main(["fixed", str(bench(tmp_path, reads=32, cal_rises=0)), "--words", str(TABLE)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["errors = 0", "reads = 32", "access_ns = 2.0000", "min_mv = 200.0000"]

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit design, by reading and hand arithmetic. The table keeps each failing case with its severity, the fix, and the test or run that covers it now. A case whose test does not exist yet says so, and its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At sf_cold, precharge returned on SAE rising pulls a '0' bitline back above VREF while a slow latch is still deciding.
+     - high
+     - SAE turns the word line off (wlen = run and not sae in read_timer). Precharge returns only on DONE from the dummy latch. SAE is armed only between a CLK rise and DONE.
+     - read bench, figure decide_mv (sign of bitline minus reference from SAE until SAE falls), at every corner in ``signoff run``.
+   * - R2
+     - StrongARM kickback drops a lone bitline while the shared VREF recovers, so a '1' at the droop limit sits within the offset.
+     - high
+     - Each sense latch samples VREF onto its own node while PCHB is low and floats it during the read, so the kick lands on both inputs.
+     - read bench decide_mv; sense_latch block bench (``benches/sense.sp``) for the systematic offset.
+   * - R3
+     - At ss_hot the guard swing could reach 880 mV and the access time 11.2 ns.
+     - high
+     - Bitline slope at least 0.2 mV/ps at ss_hot, tap step 200 to 250 mV, timing from C dV / I.
+     - taps bench (slope and swing per tap); read bench access_ns at ss_hot.
+   * - R4
+     - The differential bench read only the check words, so a weak cell in another row went unseen.
+     - medium
+     - min_mv is taken over every bitline of all 32 words after calibration, with 8 mismatch samples at each ss corner.
+     - locked row differential.
+   * - R5
+     - PD during calibration, or RST_N released with PD high, made every tap fail.
+     - high
+     - sevrow_ctrl holds while PD is high, then repeats the current tap. Calibration does not start while PD is high.
+     - logic bench (PD inside each read of a tap, RST_N with PD high); modes bench on the whole circuit at tt.
+   * - R6
+     - The standby row counted only the macro, but the controller stays powered and its hd cells leak at 125 C.
+     - high
+     - The standby bench is to carry the controller's synthesised netlist as hd cell transistors.
+     - not built yet: the controller is co-simulated in the standby bench and its leakage is missing (pending).
+   * - R7
+     - SAE followed the replica, so leaving power-down sensed grounded bitlines.
+     - high
+     - SAE fires only after a CLK rise (the run latch of read_timer), and t_wake is given in the port table.
+     - read bench: power-down pulse with CLK stopped, figure pd_changes, and the read after it.
+   * - R8
+     - A standby bench started from an operating point leaves latches at mid-supply.
+     - medium
+     - Every whole-circuit deck starts from a supply ramp and reset. The standby bench reads a word before PD.
+     - standby bench.
+   * - R9
+     - CA changed on the rising edge that closes the address latch, so reads swapped words.
+     - medium
+     - CA, CAL and TAP launch on the falling edge of CLK.
+     - logic bench check that CA, CAL and TAP are stable for 1 ns after each rising edge; read bench at every corner.
+   * - R10
+     - At ss_cold the untracked trip-to-SAE path adds enough swing that tap 0 passes.
+     - high
+     - One fast stage from the replica trip to the latch clocks, t_post at most 0.2 ns at ss_cold; bitline slope at most 0.6 mV/ps there.
+     - read bench first_tap (row cal_tap_not_shortest); taps bench tap-0 swing and tpost_ps.
+   * - R11
+     - The CPU budget left out the planted faults and idle cycles cost too many points.
+     - medium
+     - Faults aim at one-run rows. Decks set a maximum step.
+     - CPU time per bench in the README.
+   * - R12
+     - The word line of 16 long cells is 80 to 110 fF, and '0' bitlines fall until the word line is off.
+     - low
+     - Energy table rebuilt at 3.9 pJ per read.
+     - power bench energy_pj.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A CLK rise during power-down arms the read timer, and nothing clears it. On leaving power-down SAE fires on grounded bitlines and DOUT is overwritten. A reset does not reach the read timer either.
+     - high
+     - The run latch of read_timer is held clear while PD is high or RST_N is low, and CLK is gated by PD at the macro input.
+     - modes bench: CLK runs through power-down and DOUT must hold (figure pd_changes).
+   * - S2
+     - Calibration runs at start-up only. A tap chosen cold and read hot leaves the weakest bitline short of 120 mV when the tap law moves with temperature.
+     - high
+     - The tap law must track temperature, so the swing at a given tap at ss_hot stays close to that at ss_cold.
+     - taps bench at ss_cold and ss_hot; a read with the tap calibrated at the other end is not built yet (pending).
+   * - S3
+     - One dummy latch ends sensing for all sixteen. If it resolves sooner than a slow latch deciding on 90 mV under mismatch, that latch is reset before its SR latch switches and DOUT keeps the previous bit.
+     - high
+     - The dummy latch gets a defined small input and a slower decision, so that DONE follows every latch that decides on 90 mV or more.
+     - sense bench figure done_margin_ps; project row read_mismatch (read errors with 8 samples at each ss corner).
+   * - S4
+     - CLK running during power-down switches the address latches, the read timer and the controller, which costs more than the standby margin at ff_hot.
+     - medium
+     - CLK is gated by PD at the macro input (read_timer), and the controller is clocked from the gated clock.
+     - standby bench with CLK running at 20 MHz.
