@@ -13,6 +13,11 @@ Word line too slow at ss_hot
 
 The first word-line driver reached 90% at the far end in 1.41 ns at ss_hot, against 1.2 ns in the plan. Sixteen l = 5 um gates are a larger load than the first estimate. The driver was raised to an nfet of 3 um and a pfet of 8 um, with a stronger nand3 ahead of it, for 0.98 to 1.06 ns.
 
+Word-line delay depended on the row's data
+------------------------------------------
+
+A cell whose source line is low forms its channel when the word line rises, so a row whose 16 cells all conduct loads its word line with about 290 fF more than a row with one conducting cell. With a word-line driver pfet of 8 um, row 8 (word 16, all zeros) reached 90% at the far end 0.39 ns later than the check row at ss_hot, and at tt its weakest bitline sat 17 mV below the reference at sense-enable against 76 mV for the check words. The replica row does not see this load, and calibration only reads the check row. The driver pfet was raised to 16 um with a stronger nand3, which cuts the spread to 0.19 ns at ss_hot and brings the slowest row to 90% in 0.85 ns.
+
 Replica tap switches lagged the replica bitline
 -----------------------------------------------
 
@@ -47,3 +52,23 @@ Two runs of one bench in one build folder
 -----------------------------------------
 
 Starting ``signoff sim`` twice on the same bench at once stops the second with "another run is using build/...". Runs of one bench now go one at a time, or each with its own ``--out`` folder.
+
+Reference node twice the bitline
+--------------------------------
+
+With a 41 fF reference capacitor against a bitline of about 21.5 fF, every latch at tt read '0' for inputs up to 36 mV above VREF. The StrongARM kickback of 165 to 220 mV dropped the bitline twice as far as the reference, and the sampling switch's feedthrough added about 15 mV. The reference capacitor is now 2.95 by 2.95 um (19.7 fF) and the sampling pfet is of minimum width.
+
+Dummy latch input remembered the last read
+------------------------------------------
+
+The dummy latch's input holders (pfet l = 4 um) did not restore the inputs within a 15 ns cycle at ss_cold, so one input sat 19 mV above the other and the latch decided on about 40 mV instead of its kick. The holders are now l = 0.5 um.
+
+DONE came only 35 to 65 ps after the last latch
+-----------------------------------------------
+
+A dummy latch as fast as a sense latch raised DONE 35 to 65 ps after the slowest SR latch switched at ss_cold, which mismatch could close. About 15 fF of MIM load on each of the dummy's StrongARM outputs slows it on purpose, for a margin of at least 139 ps over 8 mismatch samples at ss_cold.
+
+Offset sigma above 10 mV at ss_cold
+-----------------------------------
+
+With an input pair of 3.5/0.25 the pooled offset sigma was about 9.6 mV at ss_cold and one mismatch sample gave 13.2 mV. The pair is now 5/0.3 and the latch pfets 0.6/0.25, for 7.8 mV pooled. This costs 30 to 40 ps of resolve time and raises the '1' droop during the decision from 59 mV to about 88 mV at ss_cold, above the plan's 80 mV line.
