@@ -7,17 +7,17 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps
 .ends inv
 
 
-* replica word line: a copy of one decoder row
+* replica word line: a copy of one decoder row, same sizes as row_decoder's wl_row
 xrow vdd vdd wlen rwl vdd vss wl_row_copy
 .subckt wl_row_copy pa pb wlen wl vdd vss
-xmn1 wlb wlen n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn2 n1 pa n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn3 n2 pb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmp1 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmp2 wlb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmp3 wlb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmn1 wlb wlen n1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmn2 n1 pa n2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmn3 n2 pb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmp1 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmp2 wlb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmp3 wlb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
 xmdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends wl_row_copy
 cwrwl rwl vss 8f
 
@@ -60,12 +60,13 @@ xms2 b2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * the trip inverter's strong pmos makes the trip early, so the untracked part of the delay stays short
 xmyn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmyp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn1 saeb trip n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn3 n1 arm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp1 saeb trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbp3 saeb arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sae drives 17 latch clocks and 15 fF of wire, about 110 fF, at a fan-out of about 3
-xmbn2 sae saeb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* only the falling saeb is timed, so the nand has wide pull-downs and small pull-ups
+xmbn1 saeb trip n1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbn3 n1 arm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbp1 saeb trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp3 saeb arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sae drives 17 latch clocks and 15 fF of wire, about 110 fF; the rise is timed, the fall is not
+xmbn2 sae saeb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmbp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwsae sae vss 15f
 
