@@ -45,9 +45,9 @@ xpre rbl pchb pd vdd vss bl_precharge
 xmpre rbl pchb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwrbl rbl vss 6f
 
-* binary-weighted taps: one step of 135 fF adds about 225 mV of bitline swing at tt
+* binary-weighted taps of about 135, 270 and 540 fF
 * each capacitor hangs on the replica bitline and its bottom plate is grounded by an nfet when the tap bit is set,
-* so the switch always sees full gate drive and an idle capacitor adds only its switch's junction in series
+* so the switch always sees full gate drive
 xc0 rbl b0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xc1 rbl b1 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 xc2 rbl b2 sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
@@ -55,6 +55,11 @@ xc2 rbl b2 sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 xms0 b0 tap0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms1 b1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 b2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* an idle capacitor has its plates shorted; left floating, a capacitor just switched off kept its charge,
+* its bottom plate followed rbl below ground, and the switch junction clamped it, so it still loaded rbl
+xmh0 b0 tap0 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh1 b1 tap1 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh2 b2 tap2 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * trip stage: a skewed inverter trips near 1.2 V on the falling replica bitline, then nand with arm and the sae driver
 * the trip inverter's strong pmos makes the trip early, so the untracked part of the delay stays short
