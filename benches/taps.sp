@@ -74,6 +74,9 @@ let vfull = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vfull / 2
 let cell_ua = i(vicell)[length(v(vdd)) - 1] * 1e6
 let k = 0
+let step_min = 1e6
+let step_max = -1e6
+let last = 0
 while k < 8
   let tclk = 100n + 50n * k
   meas tran tsae when v(xdut.sae)=$&vhalf rise=1 td=$&tclk
@@ -81,6 +84,16 @@ while k < 8
   meas tran blsae find v(xdut.bl15) at=$&tsae
   let swing = (vfull - blsae) * 1000
   echo "swing_mv_tap$&k = $&swing"
+  if k > 0
+    let step = swing - last
+    if step < step_min
+      let step_min = step
+    end
+    if step > step_max
+      let step_max = step
+    end
+  end
+  let last = swing
   if k = 1
     let t1 = tsae - 0.3n
     let t2 = tsae - 0.1n
@@ -96,6 +109,8 @@ while k < 8
   end
   let k = k + 1
 end
+echo "step_min_mv = $&step_min"
+echo "step_max_mv = $&step_max"
 quit
 .endc
 .end

@@ -72,3 +72,15 @@ Offset sigma above 10 mV at ss_cold
 -----------------------------------
 
 With an input pair of 3.5/0.25 the pooled offset sigma was about 9.6 mV at ss_cold and one mismatch sample gave 13.2 mV. The pair is now 5/0.3 and the latch pfets 0.6/0.25, for 7.8 mV pooled. This costs 30 to 40 ps of resolve time and raises the '1' droop during the decision from 59 mV to about 88 mV at ss_cold, above the plan's 80 mV line.
+
+Tap law moved with temperature
+------------------------------
+
+The swing at a given tap at ss_hot is about half that at ss_cold (taps bench), so a tap calibrated at -40 C and read at 125 C leaves the weakest bitline 56.7 mV below the reference at sense-enable (crosstemp bench at ss_hot), against 120 mV. Two causes were found. The skewed trip inverter's threshold follows the pfet threshold, so the replica's drop before the trip is 1.05 to 1.1 V at ss_cold and 0.73 to 0.85 V at ss_hot. The l = 2.5 um replica cells fall in another model bin than the l = 5 um array cells, with another temperature exponent of mobility.
+
+A redesign was tried and not kept: l = 5 um replica cells with one keeper each, a ratioed nfet-against-pfet-current trip stage, a fixed charge taken from the replica bitline as the word line rises, and taps of 75, 150 and 300 fF. It tracked temperature (ss_hot over ss_cold 0.97 to 1.09 at taps 1 to 3) and gave t_post 167 ps at ss_cold. Its trip level is fixed in volts, though, so the replica's drop grows with the supply, and the tap-0 swing rose to 287 mV at tt and 460 mV at ff_hot, where tap 0 would pass calibration. The earlier block stays until a trip stage whose level follows the supply is found. The case is open and listed.
+
+t_post above 0.2 ns at ss_cold
+------------------------------
+
+The trip-to-SAE path took 262 ps at ss_cold with an evenly sized nand and driver. Only the falling saeb and the rising SAE are timed, so the nand now has 6 um pull-downs and 1 um pull-ups and the driver's nfet is 3 um, for 218 ps. This is still above the plan's 0.2 ns, and the row stays open.
