@@ -84,3 +84,13 @@ t_post above 0.2 ns at ss_cold
 ------------------------------
 
 The trip-to-SAE path took 262 ps at ss_cold with an evenly sized nand and driver. Only the falling saeb and the rising SAE are timed, so the nand now has 6 um pull-downs and 1 um pull-ups and the driver's nfet is 3 um, for 218 ps. This is still above the plan's 0.2 ns, and the row stays open.
+
+Controller never reset when started in power-down
+-------------------------------------------------
+
+In the modes bench READY never rose and every read returned 0xFFFF. d_cosim starts every controller input at 0, so a reset held low from power-up raises no falling edge, and PD stops the controller's clock (clkg), so the reset is not clocked in either. The controller kept CAL low and calibration never started. A silicon flop with an asynchronous reset responds to the level and does not need this, so only the bench changed: RST_N pulses high once from 60 to 70 ns before it is held low, and the deck says why.
+
+Power bench ran past its time limit
+-----------------------------------
+
+The first power run missed signoff's 20 minute limit. The 20 MHz source kept running through the 1 MHz stretch and placed a breakpoint every 25 ns, so idle steps stayed near 1.6 ns. The fast clock now stops after READY and the idle step is 10 ns, for 9.2 CPU minutes with the same average power.

@@ -19,6 +19,7 @@ ADDRESS = [f"a{b}" for b in reversed(range(ADDRESS_BITS))]
 TAP = [f"tap{b}" for b in reversed(range(TAP_BITS))]
 FIXED_COLUMNS = ["vdd", "clk", "rst_n", *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
 READ_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *TAP, *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
+MODES_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *ADDRESS, *DOUT]
 
 # logic levels mean nothing while the supply ramps up, so crossings below this supply are dropped
 MIN_SUPPLY = 1.0
@@ -313,6 +314,72 @@ def fixed_figures(record, words):
     return word_figures(record, words, reads(record, reset_release(record)))
 
 
+def power_down_spans(record, start):
+    """(start, end) of every stretch with PD high after start, the last one ending at the record's end if open."""
+    changes = sorted([(t, 1) for t in rises(record, "pd")] + [(t, -1) for t in falls(record, "pd")])
+    spans = []
+    opened = start if logic_at(record, "pd", start) else None
+    for t, sense in changes:
+        if t <= start:
+            continue
+        if sense > 0 and opened is None:
+            opened = t
+        elif sense < 0 and opened is not None:
+            spans.append((opened, t))
+            opened = None
+    if opened is not None:
+        spans.append((opened, float(record.time[-1])))
+    return spans
+
+
+def modes_figures(record, words):
+    """Figures of the mode bench: reset with PD high, PD inside calibration and between reads, CLK running.
+
+    A read is a CLK rise with PD low. Without READY no read is trusted, so every read after reset counts
+    as an error. DOUT must not move from a PD rise until the first read after PD falls.
+    """
+    record.require(MODES_COLUMNS)
+    start = reset_release(record)
+    end = float(record.time[-1])
+    clock = [t for t in rises(record, "clk") if t > start]
+    active = [t for t in clock if not logic_at(record, "pd", t)]
+    ready = [t for t in rises(record, "ready") if t > start]
+    fault = [t for t in rises(record, "fault") if t > start]
+    finish = ready[0] if ready else end
+
+    counted = []
+    for rise in active:
+        if ready and rise < finish:
+            continue
+        later = [t for t in clock if t > rise]
+        if later:
+            sample = later[0] - DATA_LEAD
+        elif end - rise >= LAST_READ_MIN:
+            sample = end
+        else:
+            continue
+        counted.append(Read(rise, sample, bus_at(record, ADDRESS, rise - ADDRESS_LEAD)))
+    if ready:
+        errors = sum(data_at(record, read.sample) != words[read.address] for read in counted)
+    else:
+        errors = len(counted)
+
+    changes = 0
+    for begin, stop in power_down_spans(record, start):
+        wake = [t for t in active if t > stop]
+        close = wake[0] if wake else end
+        changes += sum(1 for name in DOUT for t in edges(record, name) if begin < t < close)
+
+    return {
+        "errors": errors,
+        "reads": len(counted),
+        "fault": int(bool(fault)),
+        "ready": int(bool(ready)),
+        "pd_changes": changes,
+        "cal_cycles": sum(1 for t in active if t < finish),
+    }
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
@@ -322,7 +389,7 @@ def format_figures(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sevrow.measure", description="figures from a recorded read bench")
+    parser = argparse.ArgumentParser(prog="python -m sevrow.measure", description="figures from a recorded bench")
     commands = parser.add_subparsers(dest="command", required=True)
     read_command = commands.add_parser("read", help="figures of the read bench")
     read_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
@@ -330,8 +397,11 @@ def main(argv=None):
     fixed_command = commands.add_parser("fixed", help="figures of a read with the tap held by the bench")
     fixed_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
     fixed_command.add_argument("--words", required=True, help="hex word table the array holds")
+    modes_command = commands.add_parser("modes", help="figures of the power-down and reset bench")
+    modes_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
+    modes_command.add_argument("--words", required=True, help="hex word table the array holds")
     args = parser.parse_args(argv)
-    measures = {"read": read_figures, "fixed": fixed_figures}
+    measures = {"read": read_figures, "fixed": fixed_figures, "modes": modes_figures}
 
     try:
         words = read_words(args.words)

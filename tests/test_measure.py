@@ -5,7 +5,8 @@ import pytest
 
 from sevrow.encode import read_words
 from sevrow.measure import (
-    READ_COLUMNS, MeasureError, bus_at, crossings, fixed_figures, load, main, read_figures, value_at,
+    MODES_COLUMNS, READ_COLUMNS, MeasureError, bus_at, crossings, fixed_figures, load, main, modes_figures, read_figures,
+    value_at,
 )
 
 TABLE = Path(__file__).resolve().parents[1] / "tables" / "cos32.hex"
@@ -22,10 +23,12 @@ CAL_RISES = 7
 class Bench:
     """Piecewise-linear read bench waveforms written as ngspice wrdata."""
 
-    def __init__(self):
-        self.points = {name: [(0.0, 0.0)] for name in READ_COLUMNS}
+    def __init__(self, columns=READ_COLUMNS):
+        self.columns = columns
+        self.points = {name: [(0.0, 0.0)] for name in columns}
         for name, level in [("vdd", VDD), *[(f"bl{b}", VDD) for b in range(16)], *[(f"ref{b}", REF) for b in range(16)]]:
-            self.points[name].append((5 * NS, level))
+            if name in self.points:
+                self.points[name].append((5 * NS, level))
 
     def step(self, name, t, value):
         self.ramp(name, t, value, EDGE)
@@ -38,7 +41,7 @@ class Bench:
             self.step(f"{prefix}{b}", t, VDD * (value >> b & 1))
 
     def write(self, path, end, drop=()):
-        names = [name for name in READ_COLUMNS if name not in drop]
+        names = [name for name in self.columns if name not in drop]
         time = np.unique([t for name in names for t, _ in self.points[name]] + [end])
         time = time[time <= end]
         columns = [np.interp(time, *zip(*self.points[name])) for name in names]
@@ -228,3 +231,100 @@ def test_fixed_tap_command_line(tmp_path, capsys):
     assert "sae" in capsys.readouterr().err
     assert main(["fixed", str(bench(tmp_path, reads=32, cal_rises=0)), "--words", str(TABLE)]) == 0
     assert capsys.readouterr().out.splitlines() == ["errors = 0", "reads = 32", "access_ns = 2.0000", "min_mv = 200.0000"]
+
+
+# mode bench: reset with PD high, PD over three rises inside calibration, then reads with a PD pulse
+MODE_RISES = 24
+READY_RISE = 12
+MODE_WORDS = {12: 30, 13: 31, 14: 0, 15: 5, 16: 17, 17: 12, 22: 21, 23: 9}
+
+
+def mode_rise(k):
+    return 20 * NS + k * PERIOD
+
+
+def modes_bench(path, corrupt=None, glitch=(), fault=False, drop=()):
+    """Rises 0 and 1 fall in the first PD stretch, 4 to 6 in the one inside calibration, 18 to 21 in the last.
+
+    The last PD stretch ends t_wake (20 ns) before rise 22. corrupt maps a rise to a DOUT bit mask and
+    glitch lists times at which DOUT bit 3 flips.
+    """
+    corrupt = corrupt or {}
+    b = Bench(MODES_COLUMNS)
+    b.points["pd"].append((5 * NS, VDD))
+    b.step("rst_n", 10 * NS, VDD)
+    b.step("pd", mode_rise(1) + 30 * NS, 0)
+    b.step("pd", mode_rise(3) + 30 * NS, VDD)
+    b.step("pd", mode_rise(6) + 30 * NS, 0)
+    b.step("pd", mode_rise(17) + 30 * NS, VDD)
+    b.step("pd", mode_rise(22) - 20 * NS, 0)
+    for k in range(MODE_RISES):
+        b.step("clk", mode_rise(k), VDD)
+        b.step("clk", mode_rise(k) + PERIOD / 2, 0)
+
+    flag = "fault" if fault else "ready"
+    b.step(flag, mode_rise(READY_RISE - 1) + PERIOD / 2 + 1 * NS, VDD)
+
+    # calibration reads of the check words come first, and their data is not judged
+    reads = {8: 30, 9: 31, 10: 30, 11: 31, **MODE_WORDS}
+    events = [(mode_rise(k) + 3 * NS, WORDS[address] ^ corrupt.get(k, 0)) for k, address in reads.items()]
+    for k, address in MODE_WORDS.items():
+        b.bus("a", 5, mode_rise(k) - PERIOD / 2 + 1 * NS, address)
+    for t in glitch:
+        events += [(t, None), (t + 1 * NS, None)]
+    data = 0
+    for t, word in sorted(events, key=lambda event: event[0]):
+        data = data ^ 0x0008 if word is None else word
+        b.bus("dout", 16, t, data)
+    return b.write(path / "modes.txt", mode_rise(MODE_RISES - 1) + 40 * NS, drop=drop)
+
+
+def test_modes_clean(tmp_path):
+    result = modes_figures(load(modes_bench(tmp_path)), WORDS)
+    # rises 2, 3, 7 to 11 are the active calibration cycles; a count of every rise would give 12
+    assert result == {"errors": 0, "reads": 8, "fault": 0, "ready": 1, "pd_changes": 0, "cal_cycles": 7}
+
+
+def test_modes_misread_after_ready_only(tmp_path):
+    result = modes_figures(load(modes_bench(tmp_path, corrupt={8: 0x0001, 13: 0x8000, 22: 0x0010})), WORDS)
+    assert result["errors"] == 2
+
+
+def test_modes_power_down_changes(tmp_path):
+    # a glitch inside PD and one between PD falling and the wake-up read count, two edges each
+    inside = [mode_rise(19) + 5 * NS, mode_rise(22) - 10 * NS]
+    record = load(modes_bench(tmp_path, glitch=inside))
+    assert modes_figures(record, WORDS)["pd_changes"] == 4
+
+    # just before PD rises and just after the wake-up read, DOUT may move
+    outside = [mode_rise(17) + 20 * NS, mode_rise(22) + 10 * NS]
+    record = load(modes_bench(tmp_path, glitch=outside))
+    assert modes_figures(record, WORDS)["pd_changes"] == 0
+
+
+def test_modes_fault(tmp_path):
+    result = modes_figures(load(modes_bench(tmp_path, fault=True)), WORDS)
+    # without READY every read after reset release counts as misread, calibration included
+    assert result["fault"] == 1
+    assert result["ready"] == 0
+    assert result["errors"] == result["reads"] == 15
+    assert result["cal_cycles"] == 15
+
+
+@pytest.mark.parametrize("drop", ["pd", "dout15", "a0"])
+def test_modes_missing_column(tmp_path, drop):
+    with pytest.raises(MeasureError, match=drop):
+        modes_figures(load(modes_bench(tmp_path, drop=[drop])), WORDS)
+
+
+def test_modes_command_line(tmp_path, capsys):
+    path = modes_bench(tmp_path)
+    assert main(["modes", str(path), "--words", str(TABLE)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["errors = 0", "reads = 8", "fault = 0", "ready = 1", "pd_changes = 0", "cal_cycles = 7"]
+
+    garble(path, lambda line: line.replace("e", "x", 3))
+    assert main(["modes", str(path), "--words", str(TABLE)]) != 0
+    assert "not a number" in capsys.readouterr().err
+    assert main(["modes", str(tmp_path / "absent.txt"), "--words", str(TABLE)]) != 0
+    assert "no such file" in capsys.readouterr().err

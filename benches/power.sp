@@ -1,0 +1,161 @@
+sevrow power bench: calibration at 20 MHz, then words 0 to 31 in order at 1 MHz
+
+.include $ROOT/spice/sevrow.spice
+.include $ROOT/benches/ctrl_cosim.inc
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+
+* supplies: macro, controller, bench drivers and loads
+vdd vdd 0 pwl(0 0 50n {vdd})
+vddl vddl 0 pwl(0 0 50n {vdd})
+vddb vddb 0 pwl(0 0 50n {vdd})
+
+* vref 250 mV below the supply, through 500 ohm with 200 fF
+vref vrefs 0 pwl(0 0 50n {vdd-0.25})
+rref vrefs vref 500
+cref vref 0 200f
+
+* clock
+* The 20 MHz calibration clock stops at the falling edge on which READY rises, so every read after
+* READY is one of the 1 MHz reads. Its source ends after 40 pulses, because a free-running source
+* keeps placing breakpoints every 25 ns and holds the step small through the idle microseconds.
+vfast fastsrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n 40)
+vslow slowsrc 0 pulse(0 {vdd} 2200n 0.2n 0.2n 499.8n 1000n)
+xgate ready fastsrc 0 0 vddb vddb fastgated sky130_fd_sc_hd__and2b_1
+xmerge fastgated slowsrc 0 0 vddb vddb clk0 sky130_fd_sc_hd__or2_1
+xbclk clk0 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+
+* reset released at 190 ns, pd low throughout
+vrst rstsrc 0 pwl(0 0 190n 0 190.2n {vdd})
+xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+vpd pdsrc 0 0
+xbpd pdsrc 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
+
+* address counter at 1 MHz, bit k toggles on the falling edge before slow rise 2^k
+va0 as0 0 pulse(0 {vdd} 2700n 0.2n 0.2n 999.8n 2u)
+va1 as1 0 pulse(0 {vdd} 3700n 0.2n 0.2n 1999.8n 4u)
+va2 as2 0 pulse(0 {vdd} 5700n 0.2n 0.2n 3999.8n 8u)
+va3 as3 0 pulse(0 {vdd} 9700n 0.2n 0.2n 7999.8n 16u)
+va4 as4 0 pulse(0 {vdd} 17700n 0.2n 0.2n 15999.8n 32u)
+xba0 as0 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
+xba1 as1 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
+xba2 as2 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
+xba3 as3 0 0 vddb vddb a3 sky130_fd_sc_hd__buf_2
+xba4 as4 0 0 vddb vddb a4 sky130_fd_sc_hd__buf_2
+
+* macro
+xdut clk rst_n pd a0 a1 a2 a3 a4 cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 vref
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
+
+* controller on its own supply
+xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault vddl 0 ctrl_cosim
+
+* dout loads: one inv_1 and 10 fF of wire each
+xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1
+cl0 dout0 0 10f
+xl1 dout1 0 0 vddb vddb nl1 sky130_fd_sc_hd__inv_1
+cl1 dout1 0 10f
+xl2 dout2 0 0 vddb vddb nl2 sky130_fd_sc_hd__inv_1
+cl2 dout2 0 10f
+xl3 dout3 0 0 vddb vddb nl3 sky130_fd_sc_hd__inv_1
+cl3 dout3 0 10f
+xl4 dout4 0 0 vddb vddb nl4 sky130_fd_sc_hd__inv_1
+cl4 dout4 0 10f
+xl5 dout5 0 0 vddb vddb nl5 sky130_fd_sc_hd__inv_1
+cl5 dout5 0 10f
+xl6 dout6 0 0 vddb vddb nl6 sky130_fd_sc_hd__inv_1
+cl6 dout6 0 10f
+xl7 dout7 0 0 vddb vddb nl7 sky130_fd_sc_hd__inv_1
+cl7 dout7 0 10f
+xl8 dout8 0 0 vddb vddb nl8 sky130_fd_sc_hd__inv_1
+cl8 dout8 0 10f
+xl9 dout9 0 0 vddb vddb nl9 sky130_fd_sc_hd__inv_1
+cl9 dout9 0 10f
+xl10 dout10 0 0 vddb vddb nl10 sky130_fd_sc_hd__inv_1
+cl10 dout10 0 10f
+xl11 dout11 0 0 vddb vddb nl11 sky130_fd_sc_hd__inv_1
+cl11 dout11 0 10f
+xl12 dout12 0 0 vddb vddb nl12 sky130_fd_sc_hd__inv_1
+cl12 dout12 0 10f
+xl13 dout13 0 0 vddb vddb nl13 sky130_fd_sc_hd__inv_1
+cl13 dout13 0 10f
+xl14 dout14 0 0 vddb vddb nl14 sky130_fd_sc_hd__inv_1
+cl14 dout14 0 10f
+xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
+cl15 dout15 0 10f
+
+.save v(vdd) i(vdd) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
++ v(dout0) v(xdut.bl0) v(xdut.xs0.ref) v(dout1) v(xdut.bl1) v(xdut.xs1.ref) v(dout2) v(xdut.bl2) v(xdut.xs2.ref) v(dout3) v(xdut.bl3) v(xdut.xs3.ref) v(dout4) v(xdut.bl4) v(xdut.xs4.ref) v(dout5) v(xdut.bl5) v(xdut.xs5.ref) v(dout6) v(xdut.bl6) v(xdut.xs6.ref) v(dout7) v(xdut.bl7) v(xdut.xs7.ref) v(dout8) v(xdut.bl8) v(xdut.xs8.ref) v(dout9) v(xdut.bl9) v(xdut.xs9.ref) v(dout10) v(xdut.bl10) v(xdut.xs10.ref) v(dout11) v(xdut.bl11) v(xdut.xs11.ref) v(dout12) v(xdut.bl12) v(xdut.xs12.ref) v(dout13) v(xdut.bl13) v(xdut.xs13.ref) v(dout14) v(xdut.bl14) v(xdut.xs14.ref) v(dout15) v(xdut.bl15) v(xdut.xs15.ref)
+
+* gear: trapezoidal integration rings on the latch nodes
+.option method=gear
+
+.control
+set num_threads=1
+* 10 ns steps in the idle stretches, breakpoints refine the edges
+tran 0.05n 34200n 0 10n uic
+
+* macro supply only, over exactly 32 periods of the 1 MHz clock
+let pvdd = -v(vdd) * i(vdd)
+meas tran pavg avg pvdd from=2200n to=34200n
+meas tran eread integ pvdd from=2200n to=34200n
+let avg_uw = pavg * 1e6
+let energy_pj = eread / 32 * 1e12
+echo "avg_uw = $&avg_uw"
+echo "energy_pj = $&energy_pj"
+
+let sae = v(xdut.sae)
+let dout0 = v(dout0)
+let bl0 = v(xdut.bl0)
+let ref0 = v(xdut.xs0.ref)
+let dout1 = v(dout1)
+let bl1 = v(xdut.bl1)
+let ref1 = v(xdut.xs1.ref)
+let dout2 = v(dout2)
+let bl2 = v(xdut.bl2)
+let ref2 = v(xdut.xs2.ref)
+let dout3 = v(dout3)
+let bl3 = v(xdut.bl3)
+let ref3 = v(xdut.xs3.ref)
+let dout4 = v(dout4)
+let bl4 = v(xdut.bl4)
+let ref4 = v(xdut.xs4.ref)
+let dout5 = v(dout5)
+let bl5 = v(xdut.bl5)
+let ref5 = v(xdut.xs5.ref)
+let dout6 = v(dout6)
+let bl6 = v(xdut.bl6)
+let ref6 = v(xdut.xs6.ref)
+let dout7 = v(dout7)
+let bl7 = v(xdut.bl7)
+let ref7 = v(xdut.xs7.ref)
+let dout8 = v(dout8)
+let bl8 = v(xdut.bl8)
+let ref8 = v(xdut.xs8.ref)
+let dout9 = v(dout9)
+let bl9 = v(xdut.bl9)
+let ref9 = v(xdut.xs9.ref)
+let dout10 = v(dout10)
+let bl10 = v(xdut.bl10)
+let ref10 = v(xdut.xs10.ref)
+let dout11 = v(dout11)
+let bl11 = v(xdut.bl11)
+let ref11 = v(xdut.xs11.ref)
+let dout12 = v(dout12)
+let bl12 = v(xdut.bl12)
+let ref12 = v(xdut.xs12.ref)
+let dout13 = v(dout13)
+let bl13 = v(xdut.bl13)
+let ref13 = v(xdut.xs13.ref)
+let dout14 = v(dout14)
+let bl14 = v(xdut.bl14)
+let ref14 = v(xdut.xs14.ref)
+let dout15 = v(dout15)
+let bl15 = v(xdut.bl15)
+let ref15 = v(xdut.xs15.ref)
+set wr_singlescale
+set wr_vecnames
+wrdata power.data vdd clk rst_n pd ready fault tap2 tap1 tap0 a4 a3 a2 a1 a0 sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
+quit
+.endc
+.end

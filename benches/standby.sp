@@ -1,0 +1,125 @@
+sevrow standby bench: calibration, one read, then power-down with the clock left running
+
+.include $ROOT/spice/sevrow.spice
+.include $ROOT/benches/ctrl_cosim.inc
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+
+* supplies: macro, controller, bench drivers and loads
+* The controller is co-simulated on vddl and has no transistors here, so idd_ua is the macro alone.
+* Its leakage share of the standby limit is not in this figure until its gate netlist replaces it.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vddl vddl 0 pwl(0 0 50n {vdd})
+vddb vddb 0 pwl(0 0 50n {vdd})
+
+* vref 250 mV below the supply, through 500 ohm with 200 fF
+vref vrefs 0 pwl(0 0 50n {vdd-0.25})
+rref vrefs vref 500
+cref vref 0 200f
+
+* clock 20 MHz from 100 ns, never stopped
+vclk clksrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
+xbclk clksrc 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+
+* reset released at 190 ns
+vrst rstsrc 0 pwl(0 0 190n 0 190.2n {vdd})
+xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+
+* pd rises on the second falling edge after READY, so exactly one read follows calibration
+xpdflop clksrc ready rstsrc 0 0 vddb vddb pdq sky130_fd_sc_hd__dfrtn_1
+xbpd pdq 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
+
+* address held at word 17 (0xF374), which leaves both states in the sense latches
+va0 as0 0 pwl(0 0 50n {vdd})
+va1 as1 0 0
+va2 as2 0 0
+va3 as3 0 0
+va4 as4 0 pwl(0 0 50n {vdd})
+xba0 as0 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
+xba1 as1 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
+xba2 as2 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
+xba3 as3 0 0 vddb vddb a3 sky130_fd_sc_hd__buf_2
+xba4 as4 0 0 vddb vddb a4 sky130_fd_sc_hd__buf_2
+
+* macro
+xdut clk rst_n pd a0 a1 a2 a3 a4 cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 vref
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
+
+* controller on its own supply
+xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault vddl 0 ctrl_cosim
+
+* dout loads: one inv_1 and 10 fF of wire each
+xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1
+cl0 dout0 0 10f
+xl1 dout1 0 0 vddb vddb nl1 sky130_fd_sc_hd__inv_1
+cl1 dout1 0 10f
+xl2 dout2 0 0 vddb vddb nl2 sky130_fd_sc_hd__inv_1
+cl2 dout2 0 10f
+xl3 dout3 0 0 vddb vddb nl3 sky130_fd_sc_hd__inv_1
+cl3 dout3 0 10f
+xl4 dout4 0 0 vddb vddb nl4 sky130_fd_sc_hd__inv_1
+cl4 dout4 0 10f
+xl5 dout5 0 0 vddb vddb nl5 sky130_fd_sc_hd__inv_1
+cl5 dout5 0 10f
+xl6 dout6 0 0 vddb vddb nl6 sky130_fd_sc_hd__inv_1
+cl6 dout6 0 10f
+xl7 dout7 0 0 vddb vddb nl7 sky130_fd_sc_hd__inv_1
+cl7 dout7 0 10f
+xl8 dout8 0 0 vddb vddb nl8 sky130_fd_sc_hd__inv_1
+cl8 dout8 0 10f
+xl9 dout9 0 0 vddb vddb nl9 sky130_fd_sc_hd__inv_1
+cl9 dout9 0 10f
+xl10 dout10 0 0 vddb vddb nl10 sky130_fd_sc_hd__inv_1
+cl10 dout10 0 10f
+xl11 dout11 0 0 vddb vddb nl11 sky130_fd_sc_hd__inv_1
+cl11 dout11 0 10f
+xl12 dout12 0 0 vddb vddb nl12 sky130_fd_sc_hd__inv_1
+cl12 dout12 0 10f
+xl13 dout13 0 0 vddb vddb nl13 sky130_fd_sc_hd__inv_1
+cl13 dout13 0 10f
+xl14 dout14 0 0 vddb vddb nl14 sky130_fd_sc_hd__inv_1
+cl14 dout14 0 10f
+xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
+cl15 dout15 0 10f
+
+.save v(vdd) i(vdd) v(pd) v(ready) v(fault) v(dout0) v(dout15)
++ v(xdut.xs0.q) v(xdut.xs0.qb) v(xdut.xs1.q) v(xdut.xs1.qb) v(xdut.xs2.q) v(xdut.xs2.qb) v(xdut.xs3.q) v(xdut.xs3.qb)
++ v(xdut.xs4.q) v(xdut.xs4.qb) v(xdut.xs5.q) v(xdut.xs5.qb) v(xdut.xs6.q) v(xdut.xs6.qb) v(xdut.xs7.q) v(xdut.xs7.qb)
++ v(xdut.xs8.q) v(xdut.xs8.qb) v(xdut.xs9.q) v(xdut.xs9.qb) v(xdut.xs10.q) v(xdut.xs10.qb) v(xdut.xs11.q) v(xdut.xs11.qb)
++ v(xdut.xs12.q) v(xdut.xs12.qb) v(xdut.xs13.q) v(xdut.xs13.qb) v(xdut.xs14.q) v(xdut.xs14.qb) v(xdut.xs15.q) v(xdut.xs15.qb)
+
+* gear: trapezoidal integration rings on the latch nodes
+.option method=gear
+
+.control
+set num_threads=1
+* calibration may take up to 40 cycles, so the run leaves room for READY as late as 2.2 us
+tran 0.05n 2800n 0 2n uic
+
+let vfull = v(vdd)[length(v(vdd)) - 1]
+let vhalf = vfull / 2
+meas tran tpd when v(pd)=$&vhalf rise=1
+
+* window starts 200 ns after pd, once the bitlines and source lines have discharged
+let tstart = tpd + 200n
+let tstop = tstart + 200n
+meas tran iavg avg i(vdd) from=$&tstart to=$&tstop
+let idd_ua = -iavg * 1e6
+echo "idd_ua = $&idd_ua"
+
+* sr nodes left between the rails draw crowbar current through the nand gates
+let low = 0.1 * vfull
+let high = 0.9 * vfull
+let window = (time ge tstart) and (time le tstop)
+let latch_nodes_mid = 0
+foreach node xdut.xs0.q xdut.xs0.qb xdut.xs1.q xdut.xs1.qb xdut.xs2.q xdut.xs2.qb xdut.xs3.q xdut.xs3.qb xdut.xs4.q xdut.xs4.qb xdut.xs5.q xdut.xs5.qb xdut.xs6.q xdut.xs6.qb xdut.xs7.q xdut.xs7.qb xdut.xs8.q xdut.xs8.qb xdut.xs9.q xdut.xs9.qb xdut.xs10.q xdut.xs10.qb xdut.xs11.q xdut.xs11.qb xdut.xs12.q xdut.xs12.qb xdut.xs13.q xdut.xs13.qb xdut.xs14.q xdut.xs14.qb xdut.xs15.q xdut.xs15.qb
+  let top = vecmax(v($node) * window)
+  let bottom = vecmin(v($node) + 10 * (1 - window))
+  if top gt low and bottom lt high
+    let latch_nodes_mid = latch_nodes_mid + 1
+  end
+end
+echo "latch_nodes_mid = $&latch_nodes_mid"
+quit
+.endc
+.end
