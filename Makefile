@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORDS ?= tables/cos32.hex
 CONFIG := signoff/sevrow.toml
-BENCHES := read power standby modes
+BENCHES := read power standby modes taps sense crosstemp logic
 
 .PHONY: rom rtl test check typical corners layout model datasheet clean
 
@@ -37,7 +37,7 @@ check: rom rtl test
 	done
 
 typical: rom rtl
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim --samples 0 --corner tt $(CONFIG) $(BENCHES)
 
 corners: rom rtl
 	signoff run $(CONFIG)

@@ -19,12 +19,12 @@ First review
      - At sf_cold, precharge returned on SAE rising pulls a '0' bitline back above VREF while a slow latch is still deciding.
      - high
      - SAE turns the word line off (wlen = run and not sae in read_timer). Precharge returns only on DONE from the dummy latch. SAE is armed only between a CLK rise and DONE.
-     - read bench, figure decide_mv (sign of bitline minus reference from SAE until SAE falls), at every corner in ``signoff run``.
+     - sense bench, row done_margin (DONE after the last SR latch switches, at every corner and with mismatch at the ss corners). The read bench's decide_mv is taken until SAE falls, and kickback after the decision makes it negative at most corners, so it does not show R1 yet (pending).
    * - R2
      - StrongARM kickback drops a lone bitline while the shared VREF recovers, so a '1' at the droop limit sits within the offset.
      - high
      - Each sense latch samples VREF onto its own node while PCHB is low and floats it during the read, so the kick lands on both inputs.
-     - read bench decide_mv; sense_latch block bench (``benches/sense.sp``) for the systematic offset.
+     - sense bench (16 latches on the bench VREF network): offset, rows sense_offset and one_droop. The reference node was first twice the bitline and biased every latch towards '0' (failure notes).
    * - R3
      - At ss_hot the guard swing could reach 880 mV and the access time 11.2 ns.
      - high
@@ -92,19 +92,19 @@ Second review
      - A CLK rise during power-down arms the read timer, and nothing clears it. On leaving power-down SAE fires on grounded bitlines and DOUT is overwritten. A reset does not reach the read timer either.
      - high
      - The run latch of read_timer is held clear while PD is high or RST_N is low, and CLK is gated by PD at the macro input.
-     - modes bench: CLK runs through power-down and DOUT must hold (figure pd_changes).
+     - modes bench: reset released in power-down, CLK running through two power-down pulses, row modes_hold (DOUT edges from PD rising until the next read).
    * - S2
      - Calibration runs at start-up only. A tap chosen cold and read hot leaves the weakest bitline short of 120 mV when the tap law moves with temperature.
      - high
      - The tap law must track temperature, so the swing at a given tap at ss_hot stays close to that at ss_cold.
-     - taps bench at ss_cold and ss_hot; a read with the tap calibrated at the other end is not built yet (pending).
+     - crosstemp bench (calibration at the other temperature end, then all 32 words with that tap), rows crosstemp_errors and crosstemp_differential. Still open: the tap law of the present replica does not track temperature (failure notes).
    * - S3
      - One dummy latch ends sensing for all sixteen. If it resolves sooner than a slow latch deciding on 90 mV under mismatch, that latch is reset before its SR latch switches and DOUT keeps the previous bit.
      - high
      - The dummy latch gets a defined small input and a slower decision, so that DONE follows every latch that decides on 90 mV or more.
-     - sense bench figure done_margin_ps; project row read_mismatch (read errors with 8 samples at each ss corner).
+     - sense bench rows done_margin and done_margin_mismatch; row read_mismatch (read errors with 8 samples at each ss corner).
    * - S4
      - CLK running during power-down switches the address latches, the read timer and the controller, which costs more than the standby margin at ff_hot.
      - medium
      - CLK is gated by PD at the macro input (read_timer), and the controller is clocked from the gated clock.
-     - standby bench with CLK running at 20 MHz.
+     - standby bench with CLK running at 20 MHz (macro only; the controller's leakage is pending with R6).

@@ -18,7 +18,44 @@ Sevrow is a 512-bit mask-ROM read path in SKY130 for a sensor-interface chip who
 Results
 -------
 
-RESULTS
+All figures below come from schematic simulation in ngspice, with estimated wire loads and junction areas, and no extracted layout. Each names the run that made it: `signoff run signoff/sevrow.toml` of 2026-12-24 (labelled *run*) or a `signoff sim` of one bench on the same netlists. Samples are the kit's mismatch models with signoff's fixed seeds.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|---|
+| words misread of 32 (read) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| words misread, 8 mismatch samples (read) | 0 | | 0 | 0 | | | met |
+| access time, worst of 32 reads (read) | 12 ns | 3.48 | 4.82 | 5.57 | 2.70 | 4.21 | met, stretch 8 ns met |
+| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV | 169.8 | 187.4 | 130.1 | 41.0 | 158.4 | nominal |
+| same, worst of 8 mismatch samples (read) | 120 mV | | 168.1 | 115.1 | | | missed at ss_hot |
+| calibration cycles (read) | 40 | 7 | 6 | 7 | 8 | 6 | met |
+| first passing tap (read) | 1 to 6 | 2 | 1 | 2 | 3 | 1 | met |
+| average power at 1 MHz, logic excluded (power) | 10 uW | 6.81 | | | | | met, stretch 5 uW missed |
+| energy per read (power) | | 6.81 pJ | | | | | |
+| standby current with PD high and CLK running, macro only (standby) | 5 uA | | | | 0.057 | | controller share not counted |
+| model against transistors | 10% | | | | | | not built yet |
+| controller logic bench and reset test (logic) | 0 | 0, 0 | | | | | met |
+| controller flow | | | | | | | not built yet |
+
+The macro's own rows, from the plan's budgets:
+
+| Figure | Budget | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| cell current, vgs = vds = VDD (taps) | | 11.18 uA | 9.06 uA | 5.53 uA | 11.76 uA | 11.78 uA |
+| bitline capacitance, cell current over slope (taps) | | 22.8 fF | 23.5 fF | 23.9 fF | 20.3 fF | 22.2 fF |
+| '0' bitline slope (taps) | 0.2 to 0.6 mV/ps | 0.49 | 0.39 | 0.23 | 0.58 | 0.53 |
+| swing at SAE at tap 0 (taps) | 200 mV | -18 | 33 | -41 | -66 | 76 |
+| swing added per tap, least to largest (taps) | 200 to 250 mV | 111 to 184 | 77 to 256 | 107 to 172 | 56 to 139 | 82 to 254 |
+| t_post, replica trip to SAE (taps) | 200 ps at ss_cold | 130 | 218 | 190 | 91 | 195 |
+| sense latch offset sigma, 16 latches, worst of 8 samples (sense) | 10 mV | | 9.4 | 10.7 | | |
+| sense latch resolve time at 120 mV (sense) | 800 ps | 398 | 619 | 611 | 307 | 560 |
+| DONE after the last SR latch, latches at 90 mV or more (sense) | > 0 ps | 187 | 215 | 306 | 195 | 190 |
+| '1' droop during the decision, nominal (worst of 8 samples) (sense) | 80 mV | 67 | 88 (95) | 78 | 38 | 70 |
+| words misread with the tap calibrated at the other temperature end (crosstemp) | 0 | | 0 (tap 3 from 125 C) | 0 (tap 2 from -40 C) | | |
+| bitline distance with that tap (crosstemp) | 120 mV | | 232.7 | -9.4 | | |
+
+The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is -18, 166, 328, 488, 637, 793, 949 and 1060 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset.
+
+Every row not met, and every part not built yet, stands in `signoff/pending` with its reason and best figure. The failures met while designing are in doc/failures.rst, and the review table in doc/design_review.rst.
 
 Ports
 -----
@@ -69,4 +106,18 @@ On a fresh clone two commands are needed:
 CPU
 ---
 
-CPU
+CPU time of one run of each bench, measured with `time` around `signoff sim` while other runs shared the machine, so a run alone is faster:
+
+| Bench | Corner | CPU minutes |
+|---|---|---|
+| read | tt | 12 |
+| read | ss corners, 4 at once | 9 |
+| power | tt | 9 to 13 |
+| modes | tt | 7 to 8 |
+| standby | ff_hot | 3 |
+| taps | each corner | 1 |
+| sense | each corner or sample | 0.6 |
+| crosstemp | ss_hot (two read runs) | 18 |
+| logic | one | under 1 |
+
+The whole `signoff run` took CI_MINUTES minutes on 8 cores.
