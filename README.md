@@ -120,4 +120,4 @@ CPU time of one run of each bench, measured with `time` around `signoff sim` whi
 | crosstemp | ss_hot (two read runs) | 18 |
 | logic | one | under 1 |
 
-The whole `signoff run` of 2026-12-24 took 47 minutes of wall time and 273 CPU minutes on 8 cores without the power, standby and modes benches, which took 22 CPU minutes more in a `signoff sim` beside it. CI aims at 30 minutes, and the read bench's 21 runs (5 corners and 16 mismatch samples) are most of the time.
+`make check` on a clean clone, with the whole `signoff run`, took 43 minutes of wall time and 310 CPU minutes on 8 cores on 2026-12-24. CI aims at 30 minutes. The read bench's 21 runs (5 corners and 16 mismatch samples) and the two crosstemp runs, each of two whole reads in series, take most of it.
