@@ -252,11 +252,8 @@ def power_down_changes(record):
     return count
 
 
-def read_figures(record, words):
-    record.require(READ_COLUMNS)
-    cycles, first_tap = calibration(record)
-
-    counted = reads(record)
+def word_figures(record, words, counted):
+    """Errors, worst access, and bitline distances at and after SAE over reads that cover every word."""
     addresses = {read.address for read in counted}
     if len(counted) < len(words) or len(addresses) < len(words):
         raise MeasureError(f"{len(counted)} reads of {len(addresses)} addresses, need every one of {len(words)}")
@@ -279,39 +276,26 @@ def read_figures(record, words):
         decide = min(decide, *distances(record, word, enable, disable))
 
     return {
-        "cal_cycles": cycles,
-        "first_tap": first_tap,
         "errors": errors,
         "reads": len(counted),
         "access_ns": access * 1e9,
         "min_mv": least * 1e3,
         "swing_mv": swing * 1e3,
         "decide_mv": decide * 1e3,
-        "pd_changes": power_down_changes(record),
     }
 
 
-def word_figures(record, words, counted):
-    """Errors, worst access and worst distance at SAE over reads that cover every word."""
-    addresses = {read.address for read in counted}
-    if len(counted) < len(words) or len(addresses) < len(words):
-        raise MeasureError(f"{len(counted)} reads of {len(addresses)} addresses, need every one of {len(words)}")
-
-    errors = 0
-    access = 0.0
-    least = math.inf
-    for read in counted:
-        word = words[read.address]
-        errors += data_at(record, read.sample) != word
-        access = max(access, access_time(record, read, word))
-        enable, _ = sense_window(record, read)
-        least = min(least, *distances(record, word, enable))
-    return {"errors": errors, "reads": len(counted), "access_ns": access * 1e9, "min_mv": least * 1e3}
+def read_figures(record, words):
+    record.require(READ_COLUMNS)
+    cycles, first_tap = calibration(record)
+    figures = word_figures(record, words, reads(record))
+    return {"cal_cycles": cycles, "first_tap": first_tap, **figures, "pd_changes": power_down_changes(record)}
 
 
 def fixed_figures(record, words):
     record.require(FIXED_COLUMNS)
-    return word_figures(record, words, reads(record, reset_release(record)))
+    figures = word_figures(record, words, reads(record, reset_release(record)))
+    return {name: figures[name] for name in ("errors", "reads", "access_ns", "min_mv")}
 
 
 def power_down_spans(record, start):
