@@ -78,8 +78,8 @@ cl14 dout14 0 10f
 xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
 cl15 dout15 0 10f
 
-.save v(vdd) v(clk) v(rst_n) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
-+ v(dout0) v(xdut.bl0) v(xdut.xs0.ref) v(dout1) v(xdut.bl1) v(xdut.xs1.ref) v(dout2) v(xdut.bl2) v(xdut.xs2.ref) v(dout3) v(xdut.bl3) v(xdut.xs3.ref) v(dout4) v(xdut.bl4) v(xdut.xs4.ref) v(dout5) v(xdut.bl5) v(xdut.xs5.ref) v(dout6) v(xdut.bl6) v(xdut.xs6.ref) v(dout7) v(xdut.bl7) v(xdut.xs7.ref) v(dout8) v(xdut.bl8) v(xdut.xs8.ref) v(dout9) v(xdut.bl9) v(xdut.xs9.ref) v(dout10) v(xdut.bl10) v(xdut.xs10.ref) v(dout11) v(xdut.bl11) v(xdut.xs11.ref) v(dout12) v(xdut.bl12) v(xdut.xs12.ref) v(dout13) v(xdut.bl13) v(xdut.xs13.ref) v(dout14) v(xdut.bl14) v(xdut.xs14.ref) v(dout15) v(xdut.bl15) v(xdut.xs15.ref)
+.save v(vdd) v(clk) v(rst_n) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.xparts.sae)
++ v(dout0) v(xdut.xparts.bl0) v(xdut.xparts.xs0.ref) v(dout1) v(xdut.xparts.bl1) v(xdut.xparts.xs1.ref) v(dout2) v(xdut.xparts.bl2) v(xdut.xparts.xs2.ref) v(dout3) v(xdut.xparts.bl3) v(xdut.xparts.xs3.ref) v(dout4) v(xdut.xparts.bl4) v(xdut.xparts.xs4.ref) v(dout5) v(xdut.xparts.bl5) v(xdut.xparts.xs5.ref) v(dout6) v(xdut.xparts.bl6) v(xdut.xparts.xs6.ref) v(dout7) v(xdut.xparts.bl7) v(xdut.xparts.xs7.ref) v(dout8) v(xdut.xparts.bl8) v(xdut.xparts.xs8.ref) v(dout9) v(xdut.xparts.bl9) v(xdut.xparts.xs9.ref) v(dout10) v(xdut.xparts.bl10) v(xdut.xparts.xs10.ref) v(dout11) v(xdut.xparts.bl11) v(xdut.xparts.xs11.ref) v(dout12) v(xdut.xparts.bl12) v(xdut.xparts.xs12.ref) v(dout13) v(xdut.xparts.bl13) v(xdut.xparts.xs13.ref) v(dout14) v(xdut.xparts.bl14) v(xdut.xparts.xs14.ref) v(dout15) v(xdut.xparts.bl15) v(xdut.xparts.xs15.ref)
 
 * gear: trapezoidal integration rings on the latch nodes
 .option method=gear
@@ -87,55 +87,55 @@ cl15 dout15 0 10f
 .control
 set num_threads=1
 tran 0.05n 1760n 0 1n uic
-let sae = v(xdut.sae)
+let sae = v(xdut.xparts.sae)
 let dout0 = v(dout0)
-let bl0 = v(xdut.bl0)
-let ref0 = v(xdut.xs0.ref)
+let bl0 = v(xdut.xparts.bl0)
+let ref0 = v(xdut.xparts.xs0.ref)
 let dout1 = v(dout1)
-let bl1 = v(xdut.bl1)
-let ref1 = v(xdut.xs1.ref)
+let bl1 = v(xdut.xparts.bl1)
+let ref1 = v(xdut.xparts.xs1.ref)
 let dout2 = v(dout2)
-let bl2 = v(xdut.bl2)
-let ref2 = v(xdut.xs2.ref)
+let bl2 = v(xdut.xparts.bl2)
+let ref2 = v(xdut.xparts.xs2.ref)
 let dout3 = v(dout3)
-let bl3 = v(xdut.bl3)
-let ref3 = v(xdut.xs3.ref)
+let bl3 = v(xdut.xparts.bl3)
+let ref3 = v(xdut.xparts.xs3.ref)
 let dout4 = v(dout4)
-let bl4 = v(xdut.bl4)
-let ref4 = v(xdut.xs4.ref)
+let bl4 = v(xdut.xparts.bl4)
+let ref4 = v(xdut.xparts.xs4.ref)
 let dout5 = v(dout5)
-let bl5 = v(xdut.bl5)
-let ref5 = v(xdut.xs5.ref)
+let bl5 = v(xdut.xparts.bl5)
+let ref5 = v(xdut.xparts.xs5.ref)
 let dout6 = v(dout6)
-let bl6 = v(xdut.bl6)
-let ref6 = v(xdut.xs6.ref)
+let bl6 = v(xdut.xparts.bl6)
+let ref6 = v(xdut.xparts.xs6.ref)
 let dout7 = v(dout7)
-let bl7 = v(xdut.bl7)
-let ref7 = v(xdut.xs7.ref)
+let bl7 = v(xdut.xparts.bl7)
+let ref7 = v(xdut.xparts.xs7.ref)
 let dout8 = v(dout8)
-let bl8 = v(xdut.bl8)
-let ref8 = v(xdut.xs8.ref)
+let bl8 = v(xdut.xparts.bl8)
+let ref8 = v(xdut.xparts.xs8.ref)
 let dout9 = v(dout9)
-let bl9 = v(xdut.bl9)
-let ref9 = v(xdut.xs9.ref)
+let bl9 = v(xdut.xparts.bl9)
+let ref9 = v(xdut.xparts.xs9.ref)
 let dout10 = v(dout10)
-let bl10 = v(xdut.bl10)
-let ref10 = v(xdut.xs10.ref)
+let bl10 = v(xdut.xparts.bl10)
+let ref10 = v(xdut.xparts.xs10.ref)
 let dout11 = v(dout11)
-let bl11 = v(xdut.bl11)
-let ref11 = v(xdut.xs11.ref)
+let bl11 = v(xdut.xparts.bl11)
+let ref11 = v(xdut.xparts.xs11.ref)
 let dout12 = v(dout12)
-let bl12 = v(xdut.bl12)
-let ref12 = v(xdut.xs12.ref)
+let bl12 = v(xdut.xparts.bl12)
+let ref12 = v(xdut.xparts.xs12.ref)
 let dout13 = v(dout13)
-let bl13 = v(xdut.bl13)
-let ref13 = v(xdut.xs13.ref)
+let bl13 = v(xdut.xparts.bl13)
+let ref13 = v(xdut.xparts.xs13.ref)
 let dout14 = v(dout14)
-let bl14 = v(xdut.bl14)
-let ref14 = v(xdut.xs14.ref)
+let bl14 = v(xdut.xparts.bl14)
+let ref14 = v(xdut.xparts.xs14.ref)
 let dout15 = v(dout15)
-let bl15 = v(xdut.bl15)
-let ref15 = v(xdut.xs15.ref)
+let bl15 = v(xdut.xparts.bl15)
+let ref15 = v(xdut.xparts.xs15.ref)
 set wr_singlescale
 set wr_vecnames
 wrdata fixed.data vdd clk rst_n a4 a3 a2 a1 a0 sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15

@@ -4,8 +4,14 @@ sevrow power bench: calibration at 20 MHz, then words 0 to 31 in order at 1 MHz
 .include $ROOT/benches/ctrl_cosim.inc
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
 
-* supplies: macro, controller, bench drivers and loads
+* supplies: the macro's parts, controller, bench drivers and loads
 vdd vdd 0 pwl(0 0 50n {vdd})
+vddsl vdd_sl 0 pwl(0 0 50n {vdd})
+vddwl vdd_wl 0 pwl(0 0 50n {vdd})
+vddrep vdd_rep 0 pwl(0 0 50n {vdd})
+vdden vdd_en 0 pwl(0 0 50n {vdd})
+vddbl vdd_bl 0 pwl(0 0 50n {vdd})
+vddsense vdd_sense 0 pwl(0 0 50n {vdd})
 vddl vddl 0 pwl(0 0 50n {vdd})
 vddb vddb 0 pwl(0 0 50n {vdd})
 
@@ -42,9 +48,10 @@ xba2 as2 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
 xba3 as3 0 0 vddb vddb a3 sky130_fd_sc_hd__buf_2
 xba4 as4 0 0 vddb vddb a4 sky130_fd_sc_hd__buf_2
 
-* macro
+* macro, each part on its own supply
 xdut clk rst_n pd a0 a1 a2 a3 a4 cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 vref
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg
++ vdd vdd_sl vdd_wl vdd_rep vdd_en vdd_bl vdd_sense 0 sevrow_parts
 
 * controller on its own supply
 xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
@@ -84,7 +91,7 @@ cl14 dout14 0 10f
 xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
 cl15 dout15 0 10f
 
-.save v(vdd) i(vdd) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
+.save v(vdd) i(vdd) i(vddsl) i(vddwl) i(vddrep) i(vdden) i(vddbl) i(vddsense) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
 + v(dout0) v(xdut.bl0) v(xdut.xs0.ref) v(dout1) v(xdut.bl1) v(xdut.xs1.ref) v(dout2) v(xdut.bl2) v(xdut.xs2.ref) v(dout3) v(xdut.bl3) v(xdut.xs3.ref) v(dout4) v(xdut.bl4) v(xdut.xs4.ref) v(dout5) v(xdut.bl5) v(xdut.xs5.ref) v(dout6) v(xdut.bl6) v(xdut.xs6.ref) v(dout7) v(xdut.bl7) v(xdut.xs7.ref) v(dout8) v(xdut.bl8) v(xdut.xs8.ref) v(dout9) v(xdut.bl9) v(xdut.xs9.ref) v(dout10) v(xdut.bl10) v(xdut.xs10.ref) v(dout11) v(xdut.bl11) v(xdut.xs11.ref) v(dout12) v(xdut.bl12) v(xdut.xs12.ref) v(dout13) v(xdut.bl13) v(xdut.xs13.ref) v(dout14) v(xdut.bl14) v(xdut.xs14.ref) v(dout15) v(xdut.bl15) v(xdut.xs15.ref)
 
 * gear: trapezoidal integration rings on the latch nodes
@@ -95,14 +102,33 @@ set num_threads=1
 * 10 ns steps in the idle stretches, breakpoints refine the edges
 tran 0.05n 34200n 0 10n uic
 
-* macro supply only, over exactly 32 periods of the 1 MHz clock
-let pvdd = -v(vdd) * i(vdd)
-meas tran pavg avg pvdd from=2200n to=34200n
-meas tran eread integ pvdd from=2200n to=34200n
-let avg_uw = pavg * 1e6
-let energy_pj = eread / 32 * 1e12
+* macro supplies only, over exactly 32 periods of the 1 MHz clock
+let etotal = 0
+foreach part vdd vddsl vddwl vddrep vdden vddbl vddsense
+  let p_$part = -v(vdd) * i($part)
+  meas tran e_$part integ p_$part from=2200n to=34200n
+  let etotal = etotal + e_$part
+end
+let avg_uw = etotal / 32u * 1e6
+let energy_pj = etotal / 32 * 1e12
 echo "avg_uw = $&avg_uw"
 echo "energy_pj = $&energy_pj"
+
+* energy per read by part
+let part_pj = e_vdd / 32 * 1e12
+echo "energy_rest_pj = $&part_pj"
+let part_pj = e_vddsl / 32 * 1e12
+echo "energy_sourcelines_pj = $&part_pj"
+let part_pj = e_vddwl / 32 * 1e12
+echo "energy_wordline_pj = $&part_pj"
+let part_pj = e_vddrep / 32 * 1e12
+echo "energy_replica_pj = $&part_pj"
+let part_pj = e_vdden / 32 * 1e12
+echo "energy_enable_pj = $&part_pj"
+let part_pj = e_vddbl / 32 * 1e12
+echo "energy_bitlines_pj = $&part_pj"
+let part_pj = e_vddsense / 32 * 1e12
+echo "energy_sense_pj = $&part_pj"
 
 let sae = v(xdut.sae)
 let dout0 = v(dout0)

@@ -83,10 +83,10 @@ xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
 cl15 dout15 0 10f
 
 .save v(vdd) i(vdd) v(pd) v(ready) v(fault) v(dout0) v(dout15)
-+ v(xdut.xs0.q) v(xdut.xs0.qb) v(xdut.xs1.q) v(xdut.xs1.qb) v(xdut.xs2.q) v(xdut.xs2.qb) v(xdut.xs3.q) v(xdut.xs3.qb)
-+ v(xdut.xs4.q) v(xdut.xs4.qb) v(xdut.xs5.q) v(xdut.xs5.qb) v(xdut.xs6.q) v(xdut.xs6.qb) v(xdut.xs7.q) v(xdut.xs7.qb)
-+ v(xdut.xs8.q) v(xdut.xs8.qb) v(xdut.xs9.q) v(xdut.xs9.qb) v(xdut.xs10.q) v(xdut.xs10.qb) v(xdut.xs11.q) v(xdut.xs11.qb)
-+ v(xdut.xs12.q) v(xdut.xs12.qb) v(xdut.xs13.q) v(xdut.xs13.qb) v(xdut.xs14.q) v(xdut.xs14.qb) v(xdut.xs15.q) v(xdut.xs15.qb)
++ v(xdut.xparts.xs0.q) v(xdut.xparts.xs0.qb) v(xdut.xparts.xs1.q) v(xdut.xparts.xs1.qb) v(xdut.xparts.xs2.q) v(xdut.xparts.xs2.qb) v(xdut.xparts.xs3.q) v(xdut.xparts.xs3.qb)
++ v(xdut.xparts.xs4.q) v(xdut.xparts.xs4.qb) v(xdut.xparts.xs5.q) v(xdut.xparts.xs5.qb) v(xdut.xparts.xs6.q) v(xdut.xparts.xs6.qb) v(xdut.xparts.xs7.q) v(xdut.xparts.xs7.qb)
++ v(xdut.xparts.xs8.q) v(xdut.xparts.xs8.qb) v(xdut.xparts.xs9.q) v(xdut.xparts.xs9.qb) v(xdut.xparts.xs10.q) v(xdut.xparts.xs10.qb) v(xdut.xparts.xs11.q) v(xdut.xparts.xs11.qb)
++ v(xdut.xparts.xs12.q) v(xdut.xparts.xs12.qb) v(xdut.xparts.xs13.q) v(xdut.xparts.xs13.qb) v(xdut.xparts.xs14.q) v(xdut.xparts.xs14.qb) v(xdut.xparts.xs15.q) v(xdut.xparts.xs15.qb)
 
 * gear: trapezoidal integration rings on the latch nodes
 .option method=gear
@@ -112,7 +112,7 @@ let low = 0.1 * vfull
 let high = 0.9 * vfull
 let window = (time ge tstart) and (time le tstop)
 let latch_nodes_mid = 0
-foreach node xdut.xs0.q xdut.xs0.qb xdut.xs1.q xdut.xs1.qb xdut.xs2.q xdut.xs2.qb xdut.xs3.q xdut.xs3.qb xdut.xs4.q xdut.xs4.qb xdut.xs5.q xdut.xs5.qb xdut.xs6.q xdut.xs6.qb xdut.xs7.q xdut.xs7.qb xdut.xs8.q xdut.xs8.qb xdut.xs9.q xdut.xs9.qb xdut.xs10.q xdut.xs10.qb xdut.xs11.q xdut.xs11.qb xdut.xs12.q xdut.xs12.qb xdut.xs13.q xdut.xs13.qb xdut.xs14.q xdut.xs14.qb xdut.xs15.q xdut.xs15.qb
+foreach node xdut.xparts.xs0.q xdut.xparts.xs0.qb xdut.xparts.xs1.q xdut.xparts.xs1.qb xdut.xparts.xs2.q xdut.xparts.xs2.qb xdut.xparts.xs3.q xdut.xparts.xs3.qb xdut.xparts.xs4.q xdut.xparts.xs4.qb xdut.xparts.xs5.q xdut.xparts.xs5.qb xdut.xparts.xs6.q xdut.xparts.xs6.qb xdut.xparts.xs7.q xdut.xparts.xs7.qb xdut.xparts.xs8.q xdut.xparts.xs8.qb xdut.xparts.xs9.q xdut.xparts.xs9.qb xdut.xparts.xs10.q xdut.xparts.xs10.qb xdut.xparts.xs11.q xdut.xparts.xs11.qb xdut.xparts.xs12.q xdut.xparts.xs12.qb xdut.xparts.xs13.q xdut.xparts.xs13.qb xdut.xparts.xs14.q xdut.xparts.xs14.qb xdut.xparts.xs15.q xdut.xparts.xs15.qb
   let top = vecmax(v($node) * window)
   let bottom = vecmin(v($node) + 10 * (1 - window))
   if top gt low and bottom lt high

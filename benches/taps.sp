@@ -63,7 +63,7 @@ cl15 dout15 0 10f
 vicell vdd cdrain 0
 xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
-.save v(vdd) v(xdut.sae) v(xdut.bl15) v(xdut.xsae.trip) i(vicell)
+.save v(vdd) v(xdut.xparts.sae) v(xdut.xparts.bl15) v(xdut.xparts.xsae.trip) i(vicell)
 * gear: trapezoidal integration rings on the latch nodes
 .option method=gear
 
@@ -79,9 +79,9 @@ let step_max = -1e6
 let last = 0
 while k < 8
   let tclk = 100n + 50n * k
-  meas tran tsae when v(xdut.sae)=$&vhalf rise=1 td=$&tclk
-  meas tran ttrip when v(xdut.xsae.trip)=$&vhalf rise=1 td=$&tclk
-  meas tran blsae find v(xdut.bl15) at=$&tsae
+  meas tran tsae when v(xdut.xparts.sae)=$&vhalf rise=1 td=$&tclk
+  meas tran ttrip when v(xdut.xparts.xsae.trip)=$&vhalf rise=1 td=$&tclk
+  meas tran blsae find v(xdut.xparts.bl15) at=$&tsae
   let swing = (vfull - blsae) * 1000
   echo "swing_mv_tap$&k = $&swing"
   if k > 0
@@ -97,8 +97,8 @@ while k < 8
   if k = 1
     let t1 = tsae - 0.3n
     let t2 = tsae - 0.1n
-    meas tran bl1 find v(xdut.bl15) at=$&t1
-    meas tran bl2 find v(xdut.bl15) at=$&t2
+    meas tran bl1 find v(xdut.xparts.bl15) at=$&t1
+    meas tran bl2 find v(xdut.xparts.bl15) at=$&t2
     let slope_mv_ps = (bl1 - bl2) / 0.2n * 1e-9
     let cbl_ff = cell_ua / slope_mv_ps
     let tpost_ps = (tsae - ttrip) * 1e12

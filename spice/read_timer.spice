@@ -1,5 +1,5 @@
 * read timer: run set by a clk rise, cleared by done, pd or reset; drives precharge, word-line enable and sae arming
-.subckt read_timer clk pd rst_n sae done clkg pchb wlen arm vdd vss
+.subckt read_timer clk pd rst_n sae done clkg pchb wlen arm vdd vdde vss
 
 .subckt inv a y vdd vss
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -59,7 +59,7 @@ xirb run runb vdd vss inv
 xnpc run pd pchbb vdd vss nor2
 * drives 17 precharge gates, 16 reference switches and 40 um of wire, about 70 fF
 xmpcn pchb pchbb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmpcp pchb pchbb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpcp pchb pchbb vdde vdde sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cwpchb pchb vss 10f
 
 * wlen = run & ~sae, so sae turns the word line off at once

@@ -1,5 +1,5 @@
 * replica-bitline sense-enable delay: replica word line and column, eight taps, fast trip stage, dummy latch
-.subckt sae_delay wlen arm tap0 tap1 tap2 pchb pd vref sae done vdd vss
+.subckt sae_delay wlen arm tap0 tap1 tap2 pchb pd vref sae done vdd vdde vss
 
 .subckt inv a y vdd vss
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -68,13 +68,13 @@ xmyp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * only the falling saeb is timed, so the nand has wide pull-downs and small pull-ups
 xmbn1 saeb trip n1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbn3 n1 arm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbp1 saeb trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbp3 saeb arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp1 saeb trip vdde vdde sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp3 saeb arm vdde vdde sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sae drives 17 latch clocks and 15 fF of wire, about 110 fF; the rise is timed, the fall is not
 xmbn2 sae saeb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbp2 sae saeb vdde vdde sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwsae sae vss 15f
 
 * dummy latch ends the read
-xdone sae vref done vdd vss done_latch
+xdone sae vref done vdde vss done_latch
 .ends sae_delay
