@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sevrow import measure  # noqa: E402
-from sevrow.encode import TableError, read_words  # noqa: E402
+from sevrow.encode import TableError, netlist_words  # noqa: E402
 
-WORDS = ROOT / "tables" / "cos32.hex"
+ROM = ROOT / "spice" / "rom_core.spice"
 COLD = -40.0
 HOT = 125.0
 
@@ -69,7 +69,7 @@ def main():
     cells = standard_cells(header)
 
     try:
-        words = read_words(WORDS)
+        words = netlist_words(ROM)
 
         simulate(folder / "calibrate", ROOT / "benches" / "read.sp", other, {}, header, netlist, cells)
         record = measure.load(folder / "calibrate" / "read.data")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sevrow.encode import TableError, read_words
+from sevrow.encode import TableError, netlist_words, read_words
 
 WIDTH = 16
 ADDRESS_BITS = 5
@@ -375,20 +375,22 @@ def format_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sevrow.measure", description="figures from a recorded bench")
     commands = parser.add_subparsers(dest="command", required=True)
-    read_command = commands.add_parser("read", help="figures of the read bench")
-    read_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
-    read_command.add_argument("--words", required=True, help="hex word table the array holds")
-    fixed_command = commands.add_parser("fixed", help="figures of a read with the tap held by the bench")
-    fixed_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
-    fixed_command.add_argument("--words", required=True, help="hex word table the array holds")
-    modes_command = commands.add_parser("modes", help="figures of the power-down and reset bench")
-    modes_command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
-    modes_command.add_argument("--words", required=True, help="hex word table the array holds")
+    helps = {
+        "read": "figures of the read bench",
+        "fixed": "figures of a read with the tap held by the bench",
+        "modes": "figures of the power-down and reset bench",
+    }
+    for name, text in helps.items():
+        command = commands.add_parser(name, help=text)
+        command.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
+        table = command.add_mutually_exclusive_group(required=True)
+        table.add_argument("--words", help="hex word table the array holds")
+        table.add_argument("--rom", help="rom_core netlist whose recorded word table the array holds")
     args = parser.parse_args(argv)
     measures = {"read": read_figures, "fixed": fixed_figures, "modes": modes_figures}
 
     try:
-        words = read_words(args.words)
+        words = read_words(args.words) if args.words else netlist_words(args.rom)
         figures = measures[args.command](load(args.file), words)
     except (MeasureError, TableError) as error:
         print(f"sevrow.measure: error: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sevrow.encode import decode_rows, encode_rows, format_rows, main, read_words
+from sevrow.encode import TableError, decode_rows, encode_rows, format_rows, main, netlist_words, read_words
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "tables" / "cos32.hex"
@@ -122,3 +122,55 @@ def test_bad_table_leaves_netlist(tmp_path, capsys, case):
     assert message in captured.err and captured.err.count("\n") == 1
     assert out.read_bytes() == b"* previous netlist\n"
     assert [path.name for path in folder.iterdir()] == ["rom_core.spice"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("checkerboard.hex", "word 30 is DEAD"),
+    ("swapped_check.hex", "word 30 is 5555"),
+])
+def test_table_without_check_words_is_refused(tmp_path, capsys, case, message):
+    out = tmp_path / "rom_core.spice"
+    out.write_bytes(b"* previous netlist\n")
+
+    assert main([str(CASES / case), "--out", str(out)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err and "AAAA and 5555" in captured.err
+    assert out.read_bytes() == b"* previous netlist\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["rom_core.spice"]
+
+
+def test_word_31_alone_is_checked(tmp_path, capsys):
+    table = table_with(tmp_path, lambda lines: lines.__setitem__(-1, "5554"))
+    out = tmp_path / "rom_core.spice"
+    assert main([str(table), "--out", str(out)]) == 2
+    assert "word 31 is 5554" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["walking.hex", "zeros.hex"])
+def test_netlist_records_its_table(tmp_path, capsys, case):
+    out = tmp_path / "rom_core.spice"
+    assert main([str(CASES / case), "--out", str(out)]) == 0
+    words = read_words(CASES / case)
+    assert netlist_words(out) == words
+    assert words[:2] != read_words(TABLE)[:2]
+
+
+def test_committed_netlist_records_cos32():
+    assert netlist_words(ROOT / "spice" / "rom_core.spice") == read_words(TABLE)
+
+
+@pytest.mark.parametrize("header, message", [
+    ("* no table here\n", "found 0"),
+    ("* words: 0000 1111\n", "2 words, expected 32"),
+    ("* words: " + "00G0 " * 32 + "\n", "not a hex word"),
+    ("* words: " + "0000 " * 32 + "\n* words: " + "0000 " * 32 + "\n", "found 2"),
+])
+def test_netlist_without_a_clean_table_fails(tmp_path, header, message):
+    path = tmp_path / "rom_core.spice"
+    path.write_text(header + ".subckt rom_core\n.ends\n")
+    with pytest.raises(TableError, match=message):
+        netlist_words(path)
+    with pytest.raises(TableError, match="no such file"):
+        netlist_words(tmp_path / "absent.spice")

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sevrow.encode import main as encode_main
 from sevrow.encode import read_words
 from sevrow.measure import (
     MODES_COLUMNS, READ_COLUMNS, MeasureError, bus_at, crossings, fixed_figures, load, main, modes_figures, read_figures,
@@ -10,6 +11,7 @@ from sevrow.measure import (
 )
 
 TABLE = Path(__file__).resolve().parents[1] / "tables" / "cos32.hex"
+CASES = Path(__file__).resolve().parent / "cases"
 WORDS = read_words(TABLE)
 
 NS = 1e-9
@@ -199,6 +201,22 @@ def test_command_line(tmp_path, capsys):
 
     assert main(["read", str(tmp_path / "absent.txt"), "--words", str(TABLE)]) != 0
     assert "no such file" in capsys.readouterr().err
+
+
+def test_command_line_judges_the_netlist_table(tmp_path, capsys):
+    record = bench(tmp_path)
+    # 33 reads, of which the two check words read right against either table
+    for table, errors in [(TABLE, 0), (CASES / "walking.hex", 31)]:
+        netlist = tmp_path / "rom_core.spice"
+        assert encode_main([str(table), "--out", str(netlist)]) == 0
+        capsys.readouterr()
+        assert main(["read", str(record), "--rom", str(netlist)]) == 0
+        assert f"errors = {errors}" in capsys.readouterr().out.splitlines()
+
+    assert main(["read", str(record), "--rom", str(tmp_path / "absent.spice")]) != 0
+    assert "no such file" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        main(["read", str(record), "--rom", str(netlist), "--words", str(TABLE)])
 
 
 def fixed(path):
