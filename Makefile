@@ -13,7 +13,14 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 rom: $(VENV)/done
+	mkdir -p build/gds
 	$(PY) -m sevrow.encode $(WORDS)
+
+# the picture needs the klayout module, which the PDK's Python has
+layout: rom
+	$(PY) -m sevrow.layout plain build/gds/rom_plain.gds
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) -m sevrow.layout render build/gds/rom_core.gds doc/rom_core.png
 
 tables/cos32.hex: tables/gen_cos32.py
 	$(PYTHON) tables/gen_cos32.py
@@ -42,7 +49,7 @@ typical: rom rtl
 corners: rom rtl
 	signoff run $(CONFIG)
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet" >&2
 	@exit 1
 

@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from sevrow import layout
+
 WORDS = 32
 WIDTH = 16
 
@@ -14,9 +16,8 @@ SOURCES = {"G": "vss", "V": "slv", "A0": "sla", "~A0": "slb"}
 
 CELL_MODEL = "sky130_fd_pr__nfet_01v8"
 CELL_SIZE = "w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42"
-BITLINE_WIRE = "6f"
-WORDLINE_WIRE = "8f"
-SOURCE_LINE_WIRE = "20f"
+NETLIST = "spice/rom_core.spice"
+GDS = "build/gds/rom_core.gds"
 
 HEX_WORD = re.compile(r"[0-9A-Fa-f]+")
 
@@ -129,13 +130,6 @@ def netlist(rows, table):
     lines += ["", "* precharge columns"]
     lines += [f"xpc{b} bl{b} pchb pd vdd vss bl_precharge" for b in range(width)]
 
-    lines += ["", "* bitline wires, met1 over 16 cells, about 40 um"]
-    lines += [f"cwbl{b} bl{b} vss {BITLINE_WIRE}" for b in range(width)]
-    lines += ["", "* word line wires, poly and li across 16 columns"]
-    lines += [f"cwwl{r} wl{r} vss {WORDLINE_WIRE}" for r in range(len(rows))]
-    lines += ["", "* source line wires, met2 and met3 along every column"]
-    lines += [f"cw{line} {line} vss {SOURCE_LINE_WIRE}" for line in ("sla", "slb", "slv")]
-
     lines += [".ends rom_core"]
     return "\n".join(lines) + "\n"
 
@@ -156,8 +150,10 @@ def write_atomic(path, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sevrow.encode", description="code a word table into the ROM core netlist")
     parser.add_argument("table", help="hex word table, one 16-bit word per line")
-    parser.add_argument("--out", default="spice/rom_core.spice", help="netlist to write (default %(default)s)")
+    parser.add_argument("--out", default=NETLIST, help="netlist to write (default %(default)s)")
+    parser.add_argument("--gds", help=f"layout to write (default {GDS}, or beside --out when --out is given)")
     args = parser.parse_args(argv)
+    gds = Path(args.gds or (GDS if args.out == NETLIST else Path(args.out).with_suffix(".gds")))
 
     try:
         words = read_words(args.table)
@@ -167,10 +163,22 @@ def main(argv=None):
         return 2
     rows = encode_rows(words, WIDTH)
 
+    for path in (Path(args.out), gds):
+        if not path.parent.is_dir():
+            print(f"sevrow.encode: error: cannot write {path}: no folder {path.parent}", file=sys.stderr)
+            return 2
     try:
         write_atomic(args.out, netlist(rows, Path(args.table).as_posix()))
     except OSError as error:
         print(f"sevrow.encode: error: cannot write {args.out}: {error}", file=sys.stderr)
+        return 2
+    try:
+        layout.write(layout.coded([[SOURCES[token] for token in row] for row in rows]), gds)
+    except OSError as error:
+        print(f"sevrow.encode: error: cannot write {gds}: {error}", file=sys.stderr)
+        return 2
+    except layout.LayoutError as error:
+        print(f"sevrow.encode: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(format_rows(rows))

@@ -69,10 +69,7 @@ def test_netlist_cells_decode_to_table(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == format_rows(rows)
 
     assert len(re.findall(r"^xpc(\d+) bl\1 pchb pd vdd vss bl_precharge$", text, re.M)) == 16
-    assert len(re.findall(r"^cwbl(\d+) bl\1 vss 6f$", text, re.M)) == 16
-    assert len(re.findall(r"^cwwl(\d+) wl\1 vss 8f$", text, re.M)) == 16
-    for line in ("sla", "slb", "slv"):
-        assert f"\ncw{line} {line} vss 20f\n" in text
+    assert not re.search(r"^c", text, re.M | re.I)
 
 
 def test_command_line_prints_rows(tmp_path):
