@@ -94,3 +94,8 @@ Power bench ran past its time limit
 -----------------------------------
 
 The first power run missed signoff's 20 minute limit. The 20 MHz source kept running through the 1 MHz stretch and placed a breakpoint every 25 ns, so idle steps stayed near 1.6 ns. The fast clock now stops after READY and the idle step is 10 ns, for 9.2 CPU minutes with the same average power.
+
+Drawn bitline carries three times the estimated wire capacitance
+----------------------------------------------------------------
+
+Magic's extraction of the drawn core (capacitance only) puts 18.2 fF of wiring on each bitline, against the 6 fF estimate that the schematic carried. The met1 bitline crosses sixteen 5 um word-line gates (6.3 fF to the word lines), runs 95 um beside its neighbours (3.5 fF), the column's ground line and taps (4.3 fF) and the three switched source lines (3.6 fF). The taps bench at tt on the extracted core (2026-12-25) gives cbl_ff 34.4 fF against 22.8 fF on the schematic, a '0' slope of 0.325 mV/ps against 0.491 mV/ps, and tap steps of 91 to 130 mV against 111 to 184 mV. The core bench gives a least slope of 0.151 mV/ps at ss_hot, under the plan's 0.2 mV/ps. The replica's tap capacitors and the slope budget were set for a bitline of 20 to 25 fF. No fix was made, and the case is open. A bitline on met2 would shed most of the word-line share, but the plan draws it on met1.
