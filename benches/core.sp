@@ -37,7 +37,7 @@ xcore wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wl
 
 * cell current at vgs = vds = vdd, for the bitline capacitance
 vicell vdd cdrain 0
-xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 .save v(vdd) v(sla) v(slb) i(vicell) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 + v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15)

@@ -98,4 +98,4 @@ The first power run missed signoff's 20 minute limit. The 20 MHz source kept run
 Drawn bitline carries three times the estimated wire capacitance
 ----------------------------------------------------------------
 
-Magic's extraction of the drawn core (capacitance only) puts 18.2 fF of wiring on each bitline, against the 6 fF estimate that the schematic carried. The met1 bitline crosses sixteen 5 um word-line gates (6.3 fF to the word lines), runs 95 um beside its neighbours (3.5 fF), the column's ground line and taps (4.3 fF) and the three switched source lines (3.6 fF). The taps bench at tt on the extracted core (2026-12-25) gives cbl_ff 34.4 fF against 22.8 fF on the schematic, a '0' slope of 0.325 mV/ps against 0.491 mV/ps, and tap steps of 91 to 130 mV against 111 to 184 mV. The core bench gives a least slope of 0.151 mV/ps at ss_hot, under the plan's 0.2 mV/ps. The replica's tap capacitors and the slope budget were set for a bitline of 20 to 25 fF. No fix was made, and the case is open. A bitline on met2 would shed most of the word-line share, but the plan draws it on met1.
+Magic's extraction of the drawn core (capacitance only) puts 18.2 fF of wiring on each bitline, against the 6 fF estimate that the schematic carried. The met1 bitline crosses sixteen 5 um word-line gates (6.3 fF to the word lines), runs 95 um beside its neighbours (3.5 fF), the column's ground line and taps (4.3 fF) and the three switched source lines (3.6 fF). The taps bench at tt on the extracted core (2026-12-25) gives cbl_ff 34.4 fF against 22.8 fF on the schematic, a '0' slope of 0.325 mV/ps against 0.491 mV/ps, and tap steps of 91 to 130 mV against 111 to 184 mV. The core bench gives a least slope of 0.151 mV/ps at ss_hot, under the plan's 0.2 mV/ps. The replica's tap capacitors and the slope budget were set for a bitline of 20 to 25 fF. The cell was shortened from l = 5 um to l = 3.5 um, which raises its current by 44% (7.97 against 5.53 uA at ss_hot, 12.96 against 9.06 uA at ss_cold) and shortens the bitline's crossing of each gate. The drawn bitline is then about 30 fF, and the core bench gives 0.266 mV/ps at ss_hot and 0.531 mV/ps at tt. A bitline on met2 would have shed most of the word-line share, but it would have had to share met2 with the ground and supply source lines.

@@ -28,11 +28,12 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # one row pair: substrate tap strip, source, gate, shared drain, gate, source
 CELL_W = 0.42
-CELL_L = 5.0
-PAIR = 11.75
+CELL_L = 3.5
 SOURCE = (0.61, 0.90)
 GATE = (SOURCE[1], SOURCE[1] + CELL_L)
 AXIS = GATE[1] + 0.145
+# pairs share the tap strip's outer 0.34 um
+PAIR = 2 * AXIS - 0.34
 SOURCE_Y = 0.755
 CONTACT_X = (0.125, 0.295)
 BITLINE_X = (0.08, 0.34)
@@ -209,8 +210,8 @@ class Core:
                     line = rows[row][COLUMNS - 1 - column]
                     square(top, VIA1, x + TRACKS[line][0], source_y, 0.15)
 
-        # word lines are the cells' own gates. A 5 um poly line about 45 um long is 9 squares at
-        # 48.2 ohm/sq, 430 ohm, and with about 300 fF of gates its RC/2 is near 65 ps against the
+        # word lines are the cells' own gates. A 3.5 um poly line about 45 um long is 13 squares at
+        # 48.2 ohm/sq, 620 ohm, and with about 220 fF of gates its RC/2 is near 70 ps against the
         # 1.2 ns word-line budget, so each word line is contacted at the driver end only
         for row in range(2 * self.pairs):
             low = (row // 2) * PAIR + (GATE[0] if row % 2 == 0 else 2 * AXIS - GATE[1])

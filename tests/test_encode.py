@@ -63,7 +63,7 @@ def test_netlist_cells_decode_to_table(tmp_path, monkeypatch, capsys):
     rows = [[None] * 16 for _ in range(16)]
     for row, bit, bitline, wordline, source, size in cells:
         assert row == wordline and bit == bitline
-        assert size == "w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42"
+        assert size == "w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42"
         rows[int(row)][15 - int(bit)] = TOKEN_OF[source]
     assert decode_rows(rows) == read_words(TABLE)
     assert capsys.readouterr().out == format_rows(rows)

@@ -95,7 +95,7 @@ def test_every_port_is_labelled_on_its_metal(tmp_path):
 
 def test_core_size():
     (x0, y0), (x1, y1) = top_of(layout.coded(lines_of(TABLES["cos32"]))).bounding_box()
-    assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (42.6, 105.26)
+    assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (42.6, 81.26)
 
 
 @pytest.mark.parametrize("rows, message", [
