@@ -61,7 +61,7 @@ cl15 dout15 0 10f
 
 * cell current at vgs = vds = vdd
 vicell vdd cdrain 0
-xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 .save v(vdd) v(xdut.xparts.sae) v(xdut.xparts.bl15) v(xdut.xparts.xsae.trip) i(vicell)
 * gear: trapezoidal integration rings on the latch nodes
