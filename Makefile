@@ -4,8 +4,9 @@ PY := $(VENV)/bin/python
 WORDS ?= tables/cos32.hex
 CONFIG := signoff/sevrow.toml
 BENCHES := read power standby modes taps sense crosstemp logic
+CROSSINGS := fs_cold fs_hot ff_cold ff_hot_low ss_cold_cap_low ff_hot_cap_high
 
-.PHONY: rom rtl test check typical corners layout model datasheet clean
+.PHONY: rom rtl test check typical corners crossings layout model datasheet clean
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -48,6 +49,15 @@ typical: rom rtl
 
 corners: rom rtl
 	signoff run $(CONFIG)
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges,
+# and a read with mismatch at ff_hot; logs and tables in build/crossings
+crossings: rom rtl
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml taps sense --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	  signoff sim benches/crossings_core.toml core --corner $$corner --out build/crossings/core_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch
 
 model datasheet:
 	@echo "make $@: not built yet" >&2
