@@ -14,24 +14,26 @@ vref vrefs 0 pwl(0 0 50n {vdd-0.25})
 rref vrefs vref 500
 cref vref 0 200f
 
-* clock 20 MHz, first rise at 100 ns, stopped from 2190 ns to 2340 ns
-vclk clksrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
-vcken cken 0 pwl(0 0 60n 0 60.2n {vdd} 2190n {vdd} 2190.2n 0 2340n 0 2340.2n {vdd})
+* clock 20 MHz, first rise at 60 ns, stopped from 2100 ns to 2250 ns
+vclk clksrc 0 pulse(0 {vdd} 60n 0.2n 0.2n 24.8n 50n)
+vcken cken 0 pwl(0 0 50n {vdd} 2100n {vdd} 2100.2n 0 2250n 0 2250.2n {vdd})
 xand clksrc cken 0 0 vddb vddb clkg0 sky130_fd_sc_hd__and2_1
 xbclk clkg0 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* reset released at 190 ns, pd pulse from 2210 ns to 2320 ns
-vrst rstsrc 0 pwl(0 0 190n 0 190.2n {vdd})
+* reset released at 100 ns, after the falling clock edge that resets the controller
+* pd pulse from 2120 ns to 2230 ns
+vrst rstsrc 0 pwl(0 0 100n 0 100.2n {vdd})
 xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
-vpd pdsrc 0 pwl(0 0 2210n 0 2210.2n {vdd} 2320n {vdd} 2320.2n 0)
+vpd pdsrc 0 pwl(0 0 2120n 0 2120.2n {vdd} 2230n {vdd} 2230.2n 0)
 xbpd pdsrc 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
 
-* address counter, bit k toggles on the falling edge before rise 2^k, so rise n reads word n mod 32
-va0 as0 0 pulse(0 {vdd} 125n 0.2n 0.2n 49.8n 100n)
-va1 as1 0 pulse(0 {vdd} 175n 0.2n 0.2n 99.8n 200n)
-va2 as2 0 pulse(0 {vdd} 275n 0.2n 0.2n 199.8n 400n)
-va3 as3 0 pulse(0 {vdd} 475n 0.2n 0.2n 399.8n 800n)
-va4 as4 0 pulse(0 {vdd} 875n 0.2n 0.2n 799.8n 1600n)
+* address counter, bit k toggles on the falling edge before the rise at 10 + 50 * 2^k ns,
+* so the rise at 10 + 50n ns reads word n mod 32
+va0 as0 0 pulse(0 {vdd} 35n 0.2n 0.2n 49.8n 100n)
+va1 as1 0 pulse(0 {vdd} 85n 0.2n 0.2n 99.8n 200n)
+va2 as2 0 pulse(0 {vdd} 185n 0.2n 0.2n 199.8n 400n)
+va3 as3 0 pulse(0 {vdd} 385n 0.2n 0.2n 399.8n 800n)
+va4 as4 0 pulse(0 {vdd} 785n 0.2n 0.2n 799.8n 1600n)
 xba0 as0 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
 xba1 as1 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
 xba2 as2 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
@@ -84,11 +86,14 @@ cl15 dout15 0 10f
 + v(dout0) v(xdut.xparts.bl0) v(xdut.xparts.xs0.ref) v(dout1) v(xdut.xparts.bl1) v(xdut.xparts.xs1.ref) v(dout2) v(xdut.xparts.bl2) v(xdut.xparts.xs2.ref) v(dout3) v(xdut.xparts.bl3) v(xdut.xparts.xs3.ref) v(dout4) v(xdut.xparts.bl4) v(xdut.xparts.xs4.ref) v(dout5) v(xdut.xparts.bl5) v(xdut.xparts.xs5.ref) v(dout6) v(xdut.xparts.bl6) v(xdut.xparts.xs6.ref) v(dout7) v(xdut.xparts.bl7) v(xdut.xparts.xs7.ref) v(dout8) v(xdut.xparts.bl8) v(xdut.xparts.xs8.ref) v(dout9) v(xdut.xparts.bl9) v(xdut.xparts.xs9.ref) v(dout10) v(xdut.xparts.bl10) v(xdut.xparts.xs10.ref) v(dout11) v(xdut.xparts.bl11) v(xdut.xparts.xs11.ref) v(dout12) v(xdut.xparts.bl12) v(xdut.xparts.xs12.ref) v(dout13) v(xdut.xparts.bl13) v(xdut.xparts.xs13.ref) v(dout14) v(xdut.xparts.bl14) v(xdut.xparts.xs14.ref) v(dout15) v(xdut.xparts.bl15) v(xdut.xparts.xs15.ref)
 
 * gear: trapezoidal integration rings on the latch nodes
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
 
 .control
 set num_threads=1
-tran 0.05n 2450n 0 1n uic
+* 10 ns steps in the idle stretches, breakpoints refine the edges
+* the last read is sampled at the end of the run, 24 ns after its rise
+tran 0.05n 2334n 0 10n uic
 let sae = v(xdut.xparts.sae)
 let dout0 = v(dout0)
 let bl0 = v(xdut.xparts.bl0)
