@@ -17,6 +17,9 @@ WORDS = ROOT / "tables" / "cos32.hex"
 COLD = -40.0
 HOT = 125.0
 
+# the tap is read at the first CLK rise after READY, so the calibration run goes on a little past READY
+AFTER_READY = "30n"
+
 
 def fail(message):
     print(f"crosstemp: {message}", file=sys.stderr)
@@ -41,9 +44,31 @@ def standard_cells(header):
     return path
 
 
-def simulate(folder, deck, temperature, params, header, netlist, cells):
+def until_ready(lines):
+    runs = [i for i, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    controls = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(runs) != 1 or len(controls) != 1:
+        fail("the calibration deck needs exactly one .control block with one tran line")
+    run, control = runs[0], controls[0]
+    return [
+        *lines[:control],
+        ".csparam ready_level={vdd/2}",
+        *lines[control:run],
+        "stop when v(ready) > $&ready_level when v(rst_n) > $&ready_level",
+        lines[run],
+        f"let resume_until = time[length(time) - 1] + {AFTER_READY}",
+        "delete all",
+        "stop when time > $&resume_until",
+        "resume",
+        *lines[run + 1:],
+    ]
+
+
+def simulate(folder, deck, temperature, params, header, netlist, cells, edit=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if edit:
+        lines = edit(lines)
     text = [
         lines[0],
         f".include {header}",
@@ -71,7 +96,7 @@ def main():
     try:
         words = read_words(WORDS)
 
-        simulate(folder / "calibrate", ROOT / "benches" / "read.sp", other, {}, header, netlist, cells)
+        simulate(folder / "calibrate", ROOT / "benches" / "read.sp", other, {}, header, netlist, cells, until_ready)
         record = measure.load(folder / "calibrate" / "read.data")
         _, first_tap = measure.calibration(record)
         tap = first_tap + 1

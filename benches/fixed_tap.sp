@@ -82,10 +82,13 @@ cl15 dout15 0 10f
 + v(dout0) v(xdut.xparts.bl0) v(xdut.xparts.xs0.ref) v(dout1) v(xdut.xparts.bl1) v(xdut.xparts.xs1.ref) v(dout2) v(xdut.xparts.bl2) v(xdut.xparts.xs2.ref) v(dout3) v(xdut.xparts.bl3) v(xdut.xparts.xs3.ref) v(dout4) v(xdut.xparts.bl4) v(xdut.xparts.xs4.ref) v(dout5) v(xdut.xparts.bl5) v(xdut.xparts.xs5.ref) v(dout6) v(xdut.xparts.bl6) v(xdut.xparts.xs6.ref) v(dout7) v(xdut.xparts.bl7) v(xdut.xparts.xs7.ref) v(dout8) v(xdut.xparts.bl8) v(xdut.xparts.xs8.ref) v(dout9) v(xdut.xparts.bl9) v(xdut.xparts.xs9.ref) v(dout10) v(xdut.xparts.bl10) v(xdut.xparts.xs10.ref) v(dout11) v(xdut.xparts.bl11) v(xdut.xparts.xs11.ref) v(dout12) v(xdut.xparts.bl12) v(xdut.xparts.xs12.ref) v(dout13) v(xdut.xparts.bl13) v(xdut.xparts.xs13.ref) v(dout14) v(xdut.xparts.bl14) v(xdut.xparts.xs14.ref) v(dout15) v(xdut.xparts.bl15) v(xdut.xparts.xs15.ref)
 
 * gear: trapezoidal integration rings on the latch nodes
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
 
 .control
 set num_threads=1
+* Keep the 1 ns maximum step. Without XSPICE devices trtol stays at 7, and a 10 ns step
+* moved access_ns by 17 ps and min_mv by 1.8 mV at ss_cold.
 tran 0.05n 1760n 0 1n uic
 let sae = v(xdut.xparts.sae)
 let dout0 = v(dout0)
