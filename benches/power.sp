@@ -95,7 +95,8 @@ cl15 dout15 0 10f
 + v(dout0) v(xdut.bl0) v(xdut.xs0.ref) v(dout1) v(xdut.bl1) v(xdut.xs1.ref) v(dout2) v(xdut.bl2) v(xdut.xs2.ref) v(dout3) v(xdut.bl3) v(xdut.xs3.ref) v(dout4) v(xdut.bl4) v(xdut.xs4.ref) v(dout5) v(xdut.bl5) v(xdut.xs5.ref) v(dout6) v(xdut.bl6) v(xdut.xs6.ref) v(dout7) v(xdut.bl7) v(xdut.xs7.ref) v(dout8) v(xdut.bl8) v(xdut.xs8.ref) v(dout9) v(xdut.bl9) v(xdut.xs9.ref) v(dout10) v(xdut.bl10) v(xdut.xs10.ref) v(dout11) v(xdut.bl11) v(xdut.xs11.ref) v(dout12) v(xdut.bl12) v(xdut.xs12.ref) v(dout13) v(xdut.bl13) v(xdut.xs13.ref) v(dout14) v(xdut.bl14) v(xdut.xs14.ref) v(dout15) v(xdut.bl15) v(xdut.xs15.ref)
 
 * gear: trapezoidal integration rings on the latch nodes
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
 
 .control
 set num_threads=1
