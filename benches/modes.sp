@@ -91,11 +91,14 @@ cl15 dout15 0 10f
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 * gear: trapezoidal integration rings on the latch nodes
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
 
 .control
 set num_threads=1
-tran 0.05n 1850n 0 1n uic
+* 10 ns steps in the idle stretches, breakpoints refine the edges
+* the last read is sampled at the end of the run, 24 ns after its rise
+tran 0.05n 1824n 0 10n uic
 let dout0 = v(dout0)
 let dout1 = v(dout1)
 let dout2 = v(dout2)
