@@ -89,12 +89,21 @@ cl15 dout15 0 10f
 + v(xdut.xparts.xs12.q) v(xdut.xparts.xs12.qb) v(xdut.xparts.xs13.q) v(xdut.xparts.xs13.qb) v(xdut.xparts.xs14.q) v(xdut.xparts.xs14.qb) v(xdut.xparts.xs15.q) v(xdut.xparts.xs15.qb)
 
 * gear: trapezoidal integration rings on the latch nodes
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
+.csparam pd_level={vdd/2}
 
 .control
 set num_threads=1
 * calibration may take up to 40 cycles, so the run leaves room for READY as late as 2.2 us
+* It stops 410 ns after pd rises, once the window below is covered.
+* A 10 ns maximum step moved idd_ua by 0.3% at ff_hot, so the step stays at 2 ns.
+stop when v(pd) > $&pd_level
 tran 0.05n 2800n 0 2n uic
+let resume_until = time[length(time) - 1] + 410n
+delete all
+stop when time > $&resume_until
+resume
 
 let vfull = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vfull / 2
