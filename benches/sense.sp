@@ -160,7 +160,8 @@ cwdone done 0 5f
 .save v(bl13) v(xs13.ref) v(dout13) v(xs13.q) v(xs13.qb) v(xs13.outp)
 .save v(bl14) v(xs14.ref) v(dout14) v(xs14.q) v(xs14.qb) v(xs14.outp)
 .save v(bl15) v(xs15.ref) v(dout15) v(xs15.q) v(xs15.qb) v(xs15.outp)
-.option method=gear
+* klu gives the same figures as the default solver in less time
+.option method=gear klu
 
 .control
 set num_threads=1
