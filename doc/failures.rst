@@ -94,3 +94,24 @@ Power bench ran past its time limit
 -----------------------------------
 
 The first power run missed signoff's 20 minute limit. The 20 MHz source kept running through the 1 MHz stretch and placed a breakpoint every 25 ns, so idle steps stayed near 1.6 ns. The fast clock now stops after READY and the idle step is 10 ns, for 9.2 CPU minutes with the same average power.
+
+Run-time changes that moved figures
+-----------------------------------
+
+Several changes that shorten the whole-circuit benches were tried and not kept, because each moved a figure by more than 1 mV or 10 ps against the same deck without it. Each run is one ngspice run, on one thread, of the deck that ``signoff sim`` or the crosstemp bench wrote on 2026-12-25, with one change at a time. Two to four other simulations shared the machine, so the CPU times compare only roughly.
+
+On the read bench at tt, with ``klu`` and the earlier 1 ns maximum step in every run:
+
+=========== ======= ======== ======== ========= =========
+Option      CPU     min_mv   swing_mv decide_mv access_ns
+=========== ======= ======== ======== ========= =========
+(none)      393 s   169.82   238.84   -148.68   3.4783
+xtrtol=2    322 s   169.29   238.07   -146.79   3.4835
+bypass=1    285 s   169.13   237.60   -148.51   3.4791
+=========== ======= ======== ======== ========= =========
+
+``xtrtol=2`` raises the truncation tolerance that the XSPICE devices force down to 1, and moved decide_mv by 1.9 mV. ``bypass=1`` skips the evaluation of a device whose terminal voltages changed by less than the relative tolerance, and moved swing_mv by 1.2 mV. Larger xtrtol values were not run. ``xtrtol=1.5`` gave exactly the figures and time points of a run without it, so the value is taken as a whole number.
+
+The fixed-tap and tap benches hold no XSPICE device, so ngspice keeps trtol at 7 there and the maximum step sets the accuracy. On the fixed-tap read at ss_cold with tap 3 (the crosstemp bench's second run), a 10 ns maximum step in place of 1 ns moved access_ns from 5.4644 to 5.4476 ns and min_mv from 232.73 to 234.48 mV. On the tap bench at tt, starting the clock 40 ns earlier moved swing_mv_tap2 from 327.7 to 334.1 mV, and with a 5 ns maximum step as well swing_mv_tap6 moved from 949.1 to 936.1 mV. Both benches keep their step, and the tap bench its timing.
+
+On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, because the clock still runs in power-down and its edges carry most of the averaged current. The step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
