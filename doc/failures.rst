@@ -114,4 +114,4 @@ bypass=1    285 s   169.13   237.60   -148.51   3.4791
 
 The fixed-tap and tap benches hold no XSPICE device, so ngspice keeps trtol at 7 there and the maximum step sets the accuracy. On the fixed-tap read at ss_cold with tap 3 (the crosstemp bench's second run), a 10 ns maximum step in place of 1 ns moved access_ns from 5.4644 to 5.4476 ns and min_mv from 232.73 to 234.48 mV. On the tap bench at tt, starting the clock 40 ns earlier moved swing_mv_tap2 from 327.7 to 334.1 mV, and with a 5 ns maximum step as well swing_mv_tap6 moved from 949.1 to 936.1 mV. Both benches keep their step, and the tap bench its timing.
 
-On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, because the clock still runs in power-down and its edges carry most of the averaged current. The step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
+On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, and the step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
