@@ -99,3 +99,24 @@ Drawn bitline carries three times the estimated wire capacitance
 ----------------------------------------------------------------
 
 Magic's extraction of the drawn core (capacitance only) puts 18.2 fF of wiring on each bitline, against the 6 fF estimate that the schematic carried. The met1 bitline crosses sixteen 5 um word-line gates (6.3 fF to the word lines), runs 95 um beside its neighbours (3.5 fF), the column's ground line and taps (4.3 fF) and the three switched source lines (3.6 fF). The taps bench at tt on the extracted core (2026-12-25) gives cbl_ff 34.4 fF against 22.8 fF on the schematic, a '0' slope of 0.325 mV/ps against 0.491 mV/ps, and tap steps of 91 to 130 mV against 111 to 184 mV. The core bench gives a least slope of 0.151 mV/ps at ss_hot, under the plan's 0.2 mV/ps. The replica's tap capacitors and the slope budget were set for a bitline of 20 to 25 fF. The cell was shortened from l = 5 um to l = 3.5 um, which raises its current by 44% (7.97 against 5.53 uA at ss_hot, 12.96 against 9.06 uA at ss_cold) and shortens the bitline's crossing of each gate. The drawn bitline is then about 30 fF, and the core bench gives 0.266 mV/ps at ss_hot and 0.531 mV/ps at tt. A bitline on met2 would have shed most of the word-line share, but it would have had to share met2 with the ground and supply source lines.
+
+Run-time changes that moved figures
+-----------------------------------
+
+Several changes that shorten the whole-circuit benches were tried and not kept, because each moved a figure by more than 1 mV or 10 ps against the same deck without it. Each run is one ngspice run, on one thread, of the deck that ``signoff sim`` or the crosstemp bench wrote on 2026-12-25, with one change at a time. Two to four other simulations shared the machine, so the CPU times compare only roughly.
+
+On the read bench at tt, with ``klu`` and the earlier 1 ns maximum step in every run:
+
+=========== ======= ======== ======== ========= =========
+Option      CPU     min_mv   swing_mv decide_mv access_ns
+=========== ======= ======== ======== ========= =========
+(none)      393 s   169.82   238.84   -148.68   3.4783
+xtrtol=2    322 s   169.29   238.07   -146.79   3.4835
+bypass=1    285 s   169.13   237.60   -148.51   3.4791
+=========== ======= ======== ======== ========= =========
+
+``xtrtol=2`` raises the truncation tolerance that the XSPICE devices force down to 1, and moved decide_mv by 1.9 mV. ``bypass=1`` skips the evaluation of a device whose terminal voltages changed by less than the relative tolerance, and moved swing_mv by 1.2 mV. Larger xtrtol values were not run. ``xtrtol=1.5`` gave exactly the figures and time points of a run without it, so the value is taken as a whole number.
+
+The fixed-tap and tap benches hold no XSPICE device, so ngspice keeps trtol at 7 there and the maximum step sets the accuracy. On the fixed-tap read at ss_cold with tap 3 (the crosstemp bench's second run), a 10 ns maximum step in place of 1 ns moved access_ns from 5.4644 to 5.4476 ns and min_mv from 232.73 to 234.48 mV. On the tap bench at tt, starting the clock 40 ns earlier moved swing_mv_tap2 from 327.7 to 334.1 mV, and with a 5 ns maximum step as well swing_mv_tap6 moved from 949.1 to 936.1 mV. Both benches keep their step, and the tap bench its timing.
+
+On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, and the step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
