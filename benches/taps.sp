@@ -63,7 +63,7 @@ cl15 dout15 0 10f
 vicell vdd cdrain 0
 xcell cdrain vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
-.save v(vdd) v(xdut.xparts.sae) v(xdut.xparts.bl15) v(xdut.xparts.xsae.trip) i(vicell)
+.save v(vdd) v(vref) v(xdut.xparts.sae) v(xdut.xparts.bl15) v(xdut.xparts.xsae.rbl) i(vicell)
 * gear: trapezoidal integration rings on the latch nodes
 .option method=gear
 
@@ -74,13 +74,17 @@ let vfull = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vfull / 2
 let cell_ua = i(vicell)[length(v(vdd)) - 1] * 1e6
 let k = 0
+* replica lift above the supply as the word line rises, at tap 0
+meas tran rblpeak max v(xdut.xparts.xsae.rbl) from=100n to=150n
+let lift_mv = (rblpeak - vfull) * 1000
+echo "lift_mv = $&lift_mv"
 let step_min = 1e6
 let step_max = -1e6
 let last = 0
 while k < 8
   let tclk = 100n + 50n * k
   meas tran tsae when v(xdut.xparts.sae)=$&vhalf rise=1 td=$&tclk
-  meas tran ttrip when v(xdut.xparts.xsae.trip)=$&vhalf rise=1 td=$&tclk
+  meas tran ttrip when v(xdut.xparts.xsae.rbl)=v(vref) fall=1 td=$&tclk
   meas tran blsae find v(xdut.xparts.bl15) at=$&tsae
   let swing = (vfull - blsae) * 1000
   echo "swing_mv_tap$&k = $&swing"
