@@ -94,3 +94,33 @@ Power bench ran past its time limit
 -----------------------------------
 
 The first power run missed signoff's 20 minute limit. The 20 MHz source kept running through the 1 MHz stretch and placed a breakpoint every 25 ns, so idle steps stayed near 1.6 ns. The fast clock now stops after READY and the idle step is 10 ns, for 9.2 CPU minutes with the same average power.
+
+Comparator tail loaded the word-line enable
+-------------------------------------------
+
+The first comparator against VREF drew its tail current from four, then eight, l = 5 um cells whose gates hung on WLEN. About 140 fF of cell gate slowed WLEN to a 2.5 ns rise at ss_cold, and when the gates were moved to a local enable instead, the channel charge of the cells lifted the floating tail node to 5.8 V as the enable rose, so the comparator was not ready when the replica crossed VREF at tap 0. The tail cells now have their gates at VDD and reach the pair through a 4 um switch, which also takes the tail's gate charge out of every read.
+
+Trip to SAE above 0.2 ns with the VREF comparator
+-------------------------------------------------
+
+The replica trips when its bitline crosses VREF, as the plan's first choice asks, and t_post (crossing to SAE at half supply, taps bench) stays far above 0.2 ns at ss_cold. Three designs were recorded. A one-stage symmetric OTA with a four-cell tail, an inverter and a nand-type SAE latch gave 750 to 850 ps. The same OTA with an eight-cell tail, its output straight into the SAE latch and a 24 um driver gave 480 to 650 ps over taps 0 to 4. A resistive-load preamplifier ahead of the OTA held 370 ps at ff_hot but stalled at ss_cold and sf_cold, where its output sat too close to VDD for the OTA's pair. Longer mirrors and l = 0.25 um mirror pfets made it slower or tripped it early. The cause is headroom and gain-bandwidth at 1.62 V and -40 C: the pfet threshold is about 0.9 V, the pair below inputs at 1.37 to 1.62 V keeps 0.1 to 0.2 V, the replica ramp at tap 1 is only 0.15 to 0.26 mV/ps, and the two gates from the trip node to SAE take about 200 ps alone (a fanout-of-four inverter takes 75 to 90 ps at ss_cold). An auto-zeroed inverter comparator was estimated at 1.2 ns in the same corner, because an inverter at its own threshold runs subthreshold there. Best figure: 630 ps at tap 1 at ss_cold (taps bench, 2026-12-25). The row stays open.
+
+Keeper share moved the tap law with temperature
+-----------------------------------------------
+
+With four replica cells and four precharge columns, the bitline swing at the moment the replica crossed VREF was 13% lower at ss_hot than at ss_cold, before any delay after the crossing. The bitline keeper takes about a fifth of the cell current at ss_hot after a 0.5 V drop, while the replica drops only 250 mV and its keepers take little. An extra keeper of three keeper units on the replica bitline slows the replica by a similar share at 125 C. The swing ratio at tap 1 went from 0.79 to 1.00 (tapratio bench, 2026-12-25).
+
+Tap 0 passed calibration at ss_cold
+-----------------------------------
+
+With a replica word line scaled to 4/16, tap 0 left 206 mV at ss_cold in the taps bench and 152 mV on the check row in the read bench, and calibration still passed at tap 0 (first_tap 0). The check row's bitline sat 98 mV above its reference at SAE, but StrongARM kickback and the cell current, which flows until the word line falls, took it below the reference within 60 ps, so the latch read the expected '0'. The 4/16 word line rose 0.2 ns after row 0's, and t_post adds 0.5 to 0.65 ns, so tap 0 carried about 0.25 V of untracked swing. Two changes bring tap 0 to 72 mV at ss_cold. A 34 fF capacitor driven low as the replica word line rises takes a fixed charge off the replica bitline, which shifts every tap's swing down by the same amount and keeps the lift low. The replica word line's driver is the full wl_row on four cells, so it leads a light row by about 60 ps. This costs the scaled driver's energy saving and departs from the plan's word-line copy.
+
+Tap steps and swing ratio outside the budgets
+---------------------------------------------
+
+The step from one tap to the next ranges from about 195 to 425 mV across corners and taps 0 to 4 (taps bench, 2026-12-25), and the swing at taps 2 and 3 at ss_hot is 0.94 and 0.89 of the swing at ss_cold (tapratio bench). Three causes were found. The bitline's keeper lets go once the bitline falls below about 0.8 V and the bitline then speeds up, while the replica never falls that far, so a binary tap that adds the same capacitance adds more swing higher up. At ff_hot the comparator's output rises gradually, and the SAE latch's input, with a low threshold there, fires before the replica reaches VREF, by up to 0.5 ns at the slow ramps of high taps. The kit's MIM capacitance moves by 11% either way between the ss and ff corners while C_BL does not. Steps above tap 4 shrink further because seven steps of at least 225 mV and the tap-0 swing exceed a 1.62 V supply, so step_min over all seven steps cannot hold at 1.62 V. Still open.
+
+Comparator leaked in power-down
+-------------------------------
+
+The standby bench measured 2.4 uA at ff_hot against 0.057 uA before the replica was rebuilt. The comparator's l = 0.15 um output mirror pfets leaked 2 uA into their grounded outputs, and the l = 0.15 um SAE driver pfet leaked through its off state. The mirror now runs from a header that is off while the comparator is disabled, and the SAE driver from a header that is off in power-down; the block alone then draws 0.3 uA at ff_hot.
