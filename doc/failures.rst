@@ -113,7 +113,7 @@ With four replica cells and four precharge columns, the bitline swing at the mom
 Tap 0 passed calibration at ss_cold
 -----------------------------------
 
-With a replica word line scaled to 4/16, tap 0 left 206 mV at ss_cold in the taps bench and 152 mV on the check row in the read bench, and calibration still passed at tap 0 (first_tap 0). The check row's bitline sat 98 mV above its reference at SAE, but StrongARM kickback and the cell current, which flows until the word line falls, took it below the reference within 60 ps, so the latch read the expected '0'. The 4/16 word line rose 0.2 ns after row 0's, and t_post adds 0.5 to 0.65 ns, so tap 0 carried about 0.25 V of untracked swing. Two changes bring tap 0 to 72 mV at ss_cold. A 34 fF capacitor driven low as the replica word line rises takes a fixed charge off the replica bitline, which shifts every tap's swing down by the same amount and keeps the lift low. The replica word line's driver is the full wl_row on four cells, so it leads a light row by about 60 ps. This costs the scaled driver's energy saving and departs from the plan's word-line copy.
+With a replica word line scaled to 4/16, tap 0 left 206 mV at ss_cold in the taps bench and 152 mV on the check row in the read bench, and calibration still passed at tap 0 (first_tap 0). The check row's bitline sat 98 mV above its reference at SAE, but StrongARM kickback and the cell current, which flows until the word line falls, took it below the reference within 60 ps, so the latch read the expected '0'. The 4/16 word line rose 0.2 ns after row 0's, and t_post adds 0.5 to 0.65 ns, so tap 0 carried about 0.25 V of untracked swing. Two changes bring tap 0 to 68 mV at ss_cold (taps bench, 2026-12-25), and calibration at ss_cold then first passes at tap 1 (read bench). A 34 fF capacitor driven low as the replica word line rises takes a fixed charge off the replica bitline, which shifts every tap's swing down by the same amount and keeps the lift low. The replica word line's driver is the full wl_row on four cells, so it leads a light row by about 60 ps. This costs the scaled driver's energy saving and departs from the plan's word-line copy.
 
 Tap steps and swing ratio outside the budgets
 ---------------------------------------------
@@ -123,4 +123,4 @@ The step from one tap to the next ranges from about 195 to 425 mV across corners
 Comparator leaked in power-down
 -------------------------------
 
-The standby bench measured 2.4 uA at ff_hot against 0.057 uA before the replica was rebuilt. The comparator's l = 0.15 um output mirror pfets leaked 2 uA into their grounded outputs, and the l = 0.15 um SAE driver pfet leaked through its off state. The mirror now runs from a header that is off while the comparator is disabled, and the SAE driver from a header that is off in power-down; the block alone then draws 0.3 uA at ff_hot.
+The standby bench measured 2.4 uA at ff_hot (2026-12-25) against 0.057 uA before the replica was rebuilt. The comparator's l = 0.15 um output mirror pfets leaked 2 uA into their grounded outputs, and the l = 0.15 um SAE driver pfet leaked through its off state. The mirror now runs from a header that is off while the comparator is disabled, and the SAE driver from a header that is off in power-down; the block alone then draws 0.3 uA at ff_hot, and the standby bench gives 0.38 uA at ff_hot (2026-12-25).
