@@ -11,7 +11,7 @@ rref vrefs vref 500
 cref vref 0 200f
 
 * 29 reads of 15 ns from 34 ns: precharge off at 34 ns, sae from 40 ns to 44 ns
-* pchb through a copy of the timer's driver, sae through a copy of the trip stage's last two inverters
+* pchb through a copy of the timer's driver, sae through a copy of sae_delay's driver and its power-down header
 vpch pchs 0 pulse({vdd} 0 34n 0.1n 0.1n 11n 15n)
 xbpch pchs 0 0 vdd vdd pchbb sky130_fd_sc_hd__buf_2
 xmpcn pchb pchbb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -22,8 +22,9 @@ vsae saes 0 pulse(0 {vdd} 40n 0.1n 0.1n 4n 15n)
 xbsae saes 0 0 vdd vdd saea sky130_fd_sc_hd__buf_2
 xmbn1 saeb saea 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmbp1 saeb saea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp2 sae saeb vde vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbh vde 0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cwsae sae 0 15f
 
 * bitlines, all from one source: reads 0 to 23 step the input from 36 mV below vref to 56 mV above it,

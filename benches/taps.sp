@@ -91,7 +91,7 @@ while k < 8
   meas tran blsae find v(xdut.xparts.bl15) at=$&tsae
   let swing = (vfull - blsae) * 1000
   echo "swing_mv_tap$&k = $&swing"
-  if k > 0
+  if k > 0 and k < 5
     let step = swing - last
     if step < step_min
       let step_min = step

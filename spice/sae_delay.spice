@@ -15,10 +15,10 @@ xmwdp rwl rwlb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32
 cwrwl rwl vss 2f
 
 * replica column: four array cells, drains shared in pairs
-xr0 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xr1 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xr2 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xr3 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xr0 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xr1 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xr2 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xr3 rbl rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * precharge, keepers and clamps of four bitlines
 xpre0 rbl pchb pd vdd vss bl_precharge
@@ -40,14 +40,14 @@ cwrbl rbl vss 6f
 * tap 0 under 100 mV at ss_cold, where vref crossing to sae takes 0.5 to 0.65 ns, without raising c_rep(0) past the lift budget
 xikn kc rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xikp kc rwl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xck rbl kc sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xck rbl kc sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * binary taps of about 5.4, 9.5 and 23 c_bl; tap 2 is less than twice tap 1 because the bitline keeper lets go
 * below about 0.8 V and the bitline then speeds up
 * a capacitor's bottom plate is grounded by its nfet when the tap bit is set and shorted to rbl otherwise
-xc0 rbl b0 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xc1 rbl b1 sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
-xc2 rbl b2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc0 rbl b0 sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+xc1 rbl b1 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xc2 rbl b2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xms0 b0 tap0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms1 b1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms2 b2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -67,14 +67,14 @@ xenp2 en sae enp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xebn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * tail of eight array cells with their gates at vdd, so the comparator's speed follows the cell current
-xt0 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt1 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt2 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt3 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt4 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt5 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt6 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xt7 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt0 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt1 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt2 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt3 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt4 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt5 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt6 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xt7 ts vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xts tail en ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin1 ca rbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 cb vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
