@@ -108,3 +108,68 @@ Second review
      - medium
      - CLK is gated by PD at the macro input (read_timer), and the controller is clocked from the gated clock.
      - standby bench with CLK running at 20 MHz (macro only; the controller's leakage is pending with R6).
+
+Review of the first cut
+-----------------------
+
+The first cut was read against its netlists, waveforms, sign-off report and pending list, and the encoder was tried on other tables and bad inputs. The revised sections of the plan were then reviewed once more by reading and hand arithmetic (T7 to T10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The replica does not track the cell. Its l = 2.5 um cells sit in another model bin than the array cell and its trip follows the pfet threshold, so the tap step ran from 56 to 256 mV over corners and a tap calibrated at -40 C left the weakest bitline 9.4 mV on the wrong side of VREF at 125 C.
+     - high
+     - Replica of four array cells with taps scaled to the drawn bitline, tripped by a comparator against VREF whose tail is made of array cells, with a kick-cancelling charge and a keeper share matched to the bitline's.
+     - taps bench at every corner (rows tap0_swing, tap_step_min, tap_step_max, replica_lift), tapratio bench (rows tap_ratio_min, tap_ratio_max), crosstemp rows, locked differential row on the extracted core. The step and ratio rows are still missed (pending).
+   * - T2
+     - At ff_hot the weakest bitline was 41 mV from VREF at sense-enable and no run put mismatch there.
+     - medium
+     - The tracking replica's steps at ff_hot.
+     - read bench with 8 mismatch samples at ff_hot in ``make crossings`` (doc/crossings.rst). The model's error probability at ff_hot is not built yet.
+   * - T3
+     - A table whose words 30 and 31 are not the check words was encoded, and the macro then raised FAULT at start-up.
+     - medium
+     - The encoder refuses such a table and leaves the netlist and layout untouched.
+     - tests/test_encode.py with tests/cases/checkerboard.hex and tests/cases/swapped_check.hex.
+   * - T4
+     - The read, power and modes measurements judged every table against tables/cos32.hex.
+     - medium
+     - The encoder records the table in the netlist's header, and the benches judge against it (``--rom``).
+     - tests/test_measure.py; read bench at tt on tests/cases/walking.hex (README).
+   * - T5
+     - ``make check`` took 310 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
+     - high
+     - KLU, a 10 ns maximum step and earlier stimulus in the whole-circuit decks, and a crosstemp calibration that stops after READY, each checked against the same deck before and after.
+     - CPU per bench and of the whole clean-clone CI in the README.
+   * - T6
+     - Energy per read was 6.81 pJ against 3.9 pJ planned, with the replica and word line as the suspects.
+     - medium
+     - Replica of four array cells; the macro's parts each on their own supply pin in sevrow_parts.
+     - power bench, energy by part (README).
+   * - T7
+     - Tap 0 of a linear replica: the lift times the tap-0 swing is fixed by the kick, so a trip at VDD/2 either passes tap 0 or clamps the replica.
+     - high
+     - The trip is the replica crossing VREF (250 mV below the supply), and a kick-cancelling charge keeps the lift small.
+     - taps bench at every corner, rows tap0_swing and replica_lift.
+   * - T8
+     - Calibrated cold and read hot, a 200 mV step and the untracked term leave the weakest bitline 96 mV from VREF.
+     - high
+     - Steps of 225 to 325 mV and a comparator whose delay follows the cell current.
+     - crosstemp rows at ss_cold and ss_hot; rows tap_step_min, tap_step_max and t_post (the last two still missed, pending).
+   * - T9
+     - A model without the word line's kick overstates the swing by about 200 mV.
+     - medium
+     - q is a parameter of the model, from the block run.
+     - not built yet: the model and its bench (pending).
+   * - T10
+     - A replica word line loaded like a full row costs 0.94 pJ per read.
+     - low
+     - The replica word line carries four cell gates. Its driver stays the full decoder driver, because a driver scaled to 4/16 lagged row 0 by 0.2 ns and let tap 0 pass at ss_cold (failure notes).
+     - power bench, energy_replica_pj.
