@@ -57,37 +57,37 @@ vbl bls 0 pwl(0 0 20n {vdd}
 + 409.5n {vdd} 410.5n {vdd-0.37} 420.5n {vdd-0.37} 420.8n {vdd}
 + 439.5n {vdd} 440.5n {vdd-0.34} 450.5n {vdd-0.34} 450.8n {vdd})
 rbl0 bls bl0 50k
-cbl0 bl0 0 20f
+cbl0 bl0 0 27f
 rbl1 bls bl1 50k
-cbl1 bl1 0 20f
+cbl1 bl1 0 27f
 rbl2 bls bl2 50k
-cbl2 bl2 0 20f
+cbl2 bl2 0 27f
 rbl3 bls bl3 50k
-cbl3 bl3 0 20f
+cbl3 bl3 0 27f
 rbl4 bls bl4 50k
-cbl4 bl4 0 20f
+cbl4 bl4 0 27f
 rbl5 bls bl5 50k
-cbl5 bl5 0 20f
+cbl5 bl5 0 27f
 rbl6 bls bl6 50k
-cbl6 bl6 0 20f
+cbl6 bl6 0 27f
 rbl7 bls bl7 50k
-cbl7 bl7 0 20f
+cbl7 bl7 0 27f
 rbl8 bls bl8 50k
-cbl8 bl8 0 20f
+cbl8 bl8 0 27f
 rbl9 bls bl9 50k
-cbl9 bl9 0 20f
+cbl9 bl9 0 27f
 rbl10 bls bl10 50k
-cbl10 bl10 0 20f
+cbl10 bl10 0 27f
 rbl11 bls bl11 50k
-cbl11 bl11 0 20f
+cbl11 bl11 0 27f
 rbl12 bls bl12 50k
-cbl12 bl12 0 20f
+cbl12 bl12 0 27f
 rbl13 bls bl13 50k
-cbl13 bl13 0 20f
+cbl13 bl13 0 27f
 rbl14 bls bl14 50k
-cbl14 bl14 0 20f
+cbl14 bl14 0 27f
 rbl15 bls bl15 50k
-cbl15 bl15 0 20f
+cbl15 bl15 0 27f
 
 xs0 bl0 vref sae pchb dout0 vdd 0 sense_latch
 xs1 bl1 vref sae pchb dout1 vdd 0 sense_latch

@@ -3,7 +3,7 @@
 * reference sample
 xmsample ref pchb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least feedthrough
 * the node must match the bitline (about 20 fF plus this latch's input) so that kickback is common-mode
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 $ 19.7 fF typical
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ 26.4 fF typical, the drawn bitline less this latch
 
 * strongarm
 xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.8 ns at ss_cold
