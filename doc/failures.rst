@@ -150,3 +150,13 @@ Comparator leaked in power-down
 -------------------------------
 
 The standby bench measured 2.4 uA at ff_hot (2026-12-25) against 0.057 uA before the replica was rebuilt. The comparator's l = 0.15 um output mirror pfets leaked 2 uA into their grounded outputs, and the l = 0.15 um SAE driver pfet leaked through its off state. The mirror now runs from a header that is off while the comparator is disabled, and the SAE driver from a header that is off in power-down; the block alone then draws 0.3 uA at ff_hot, and the standby bench gives 0.38 uA at ff_hot (2026-12-25).
+
+Replica rescaled for the drawn bitline
+--------------------------------------
+
+The replica that tracks the cell was first designed on the schematic core, with l = 5 um cells and a bitline of about 23 fF. On the drawn core the array cell is l = 3.5 um and the bitline about 30 fF, so the replica's cells and the comparator's tail cells were changed to the new cell, the kick-cancelling capacitor was scaled with the cells' gate area (3.3 um square) and the taps with the bitline (8.75, 11.6 and 18 um squares). On the extracted core (taps bench at every corner, 2026-12-25) tap 0 leaves 65 to 101 mV and the replica lifts 92 to 173 mV above the supply, both within their budgets, and the read bench first passes at tap 1 at every corner. The steps over taps 0 to 4 range from 180 mV (ff_hot, tap 1 to 2) to 358 mV (ss_cold, tap 2 to 3), the swing ratio of ss_hot over ss_cold is 0.906 at tap 3 (tapratio bench), and t_post is 485 ps at ss_cold. The causes are those of the entry above, and the rows stay open. This is the second recorded attempt on the step and ratio rows.
+
+Sense reference node smaller than the drawn bitline
+---------------------------------------------------
+
+The sampled reference node was sized at 19.7 fF to match the schematic bitline, but the drawn bitline is about 30 fF, of which about 3 fF is the latch's own input. StrongARM kickback then dropped the reference further than the bitline, and a '1' drooped 96 mV against its reference at ss_cold in the mismatch run (signoff run, 2026-12-25). The reference capacitor is now 3.45 um square (26.4 fF) and the sense bench's bitlines carry 27 fF, the drawn bitline less the latch. The worst droop over 8 samples at each ss corner fell to 82.0 mV (sense bench, 2026-12-25), still above the 80 mV line. The offset sigma of sample 3 at ss_hot rose from 10.4 to 11.4 mV; the bench steps its input by 4 mV, so a single sample's sigma moves by about that much with any change. Both rows stay open.
