@@ -84,6 +84,7 @@ cl15 dout15 0 10f
 
 .save v(vdd) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.xparts.sae)
 + v(dout0) v(xdut.xparts.bl0) v(xdut.xparts.xs0.ref) v(dout1) v(xdut.xparts.bl1) v(xdut.xparts.xs1.ref) v(dout2) v(xdut.xparts.bl2) v(xdut.xparts.xs2.ref) v(dout3) v(xdut.xparts.bl3) v(xdut.xparts.xs3.ref) v(dout4) v(xdut.xparts.bl4) v(xdut.xparts.xs4.ref) v(dout5) v(xdut.xparts.bl5) v(xdut.xparts.xs5.ref) v(dout6) v(xdut.xparts.bl6) v(xdut.xparts.xs6.ref) v(dout7) v(xdut.xparts.bl7) v(xdut.xparts.xs7.ref) v(dout8) v(xdut.xparts.bl8) v(xdut.xparts.xs8.ref) v(dout9) v(xdut.xparts.bl9) v(xdut.xparts.xs9.ref) v(dout10) v(xdut.xparts.bl10) v(xdut.xparts.xs10.ref) v(dout11) v(xdut.xparts.bl11) v(xdut.xparts.xs11.ref) v(dout12) v(xdut.xparts.bl12) v(xdut.xparts.xs12.ref) v(dout13) v(xdut.xparts.bl13) v(xdut.xparts.xs13.ref) v(dout14) v(xdut.xparts.bl14) v(xdut.xparts.xs14.ref) v(dout15) v(xdut.xparts.bl15) v(xdut.xparts.xs15.ref)
++ v(xdut.xparts.xs0.outp) v(xdut.xparts.xs0.outn) v(xdut.xparts.xs1.outp) v(xdut.xparts.xs1.outn) v(xdut.xparts.xs2.outp) v(xdut.xparts.xs2.outn) v(xdut.xparts.xs3.outp) v(xdut.xparts.xs3.outn) v(xdut.xparts.xs4.outp) v(xdut.xparts.xs4.outn) v(xdut.xparts.xs5.outp) v(xdut.xparts.xs5.outn) v(xdut.xparts.xs6.outp) v(xdut.xparts.xs6.outn) v(xdut.xparts.xs7.outp) v(xdut.xparts.xs7.outn) v(xdut.xparts.xs8.outp) v(xdut.xparts.xs8.outn) v(xdut.xparts.xs9.outp) v(xdut.xparts.xs9.outn) v(xdut.xparts.xs10.outp) v(xdut.xparts.xs10.outn) v(xdut.xparts.xs11.outp) v(xdut.xparts.xs11.outn) v(xdut.xparts.xs12.outp) v(xdut.xparts.xs12.outn) v(xdut.xparts.xs13.outp) v(xdut.xparts.xs13.outn) v(xdut.xparts.xs14.outp) v(xdut.xparts.xs14.outn) v(xdut.xparts.xs15.outp) v(xdut.xparts.xs15.outn)
 
 * gear: trapezoidal integration rings on the latch nodes
 * klu gives the same figures as the default solver in less time
@@ -143,9 +144,41 @@ let ref14 = v(xdut.xparts.xs14.ref)
 let dout15 = v(dout15)
 let bl15 = v(xdut.xparts.bl15)
 let ref15 = v(xdut.xparts.xs15.ref)
+let outp0 = v(xdut.xparts.xs0.outp)
+let outn0 = v(xdut.xparts.xs0.outn)
+let outp1 = v(xdut.xparts.xs1.outp)
+let outn1 = v(xdut.xparts.xs1.outn)
+let outp2 = v(xdut.xparts.xs2.outp)
+let outn2 = v(xdut.xparts.xs2.outn)
+let outp3 = v(xdut.xparts.xs3.outp)
+let outn3 = v(xdut.xparts.xs3.outn)
+let outp4 = v(xdut.xparts.xs4.outp)
+let outn4 = v(xdut.xparts.xs4.outn)
+let outp5 = v(xdut.xparts.xs5.outp)
+let outn5 = v(xdut.xparts.xs5.outn)
+let outp6 = v(xdut.xparts.xs6.outp)
+let outn6 = v(xdut.xparts.xs6.outn)
+let outp7 = v(xdut.xparts.xs7.outp)
+let outn7 = v(xdut.xparts.xs7.outn)
+let outp8 = v(xdut.xparts.xs8.outp)
+let outn8 = v(xdut.xparts.xs8.outn)
+let outp9 = v(xdut.xparts.xs9.outp)
+let outn9 = v(xdut.xparts.xs9.outn)
+let outp10 = v(xdut.xparts.xs10.outp)
+let outn10 = v(xdut.xparts.xs10.outn)
+let outp11 = v(xdut.xparts.xs11.outp)
+let outn11 = v(xdut.xparts.xs11.outn)
+let outp12 = v(xdut.xparts.xs12.outp)
+let outn12 = v(xdut.xparts.xs12.outn)
+let outp13 = v(xdut.xparts.xs13.outp)
+let outn13 = v(xdut.xparts.xs13.outn)
+let outp14 = v(xdut.xparts.xs14.outp)
+let outn14 = v(xdut.xparts.xs14.outn)
+let outp15 = v(xdut.xparts.xs15.outp)
+let outn15 = v(xdut.xparts.xs15.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata read.data vdd clk rst_n pd ready fault tap2 tap1 tap0 a4 a3 a2 a1 a0 sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
+wrdata read.data vdd clk rst_n pd ready fault tap2 tap1 tap0 a4 a3 a2 a1 a0 sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 quit
 .endc
 .end

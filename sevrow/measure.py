@@ -15,10 +15,13 @@ TAP_BITS = 3
 DOUT = [f"dout{b}" for b in range(WIDTH)]
 BITLINES = [f"bl{b}" for b in range(WIDTH)]
 REFERENCES = [f"ref{b}" for b in range(WIDTH)]
+# strongarm outputs of each sense latch: both sit at vdd until the latch decides
+DECISIONS = [(f"outp{b}", f"outn{b}") for b in range(WIDTH)]
 ADDRESS = [f"a{b}" for b in reversed(range(ADDRESS_BITS))]
 TAP = [f"tap{b}" for b in reversed(range(TAP_BITS))]
 FIXED_COLUMNS = ["vdd", "clk", "rst_n", *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
-READ_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *TAP, *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES]
+READ_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *TAP, *ADDRESS, "sae", *DOUT, *BITLINES, *REFERENCES,
+                *(name for pair in DECISIONS for name in pair)]
 MODES_COLUMNS = ["vdd", "clk", "rst_n", "pd", "ready", "fault", *ADDRESS, *DOUT]
 
 # logic levels mean nothing while the supply ramps up, so crossings below this supply are dropped
@@ -217,18 +220,18 @@ def access_time(record, read, word):
     return worst
 
 
-def distances(record, word, start, stop=None):
+def distances(record, word, start, stops=None):
     """Signed bitline distance from the reference per bit in volts, positive when the bit reads right.
 
-    At a single time when stop is None, else the minimum over [start, stop].
+    At a single time when stops is None, else the minimum over [start, stops[b]] for bit b.
     """
-    if stop is None:
-        times = np.array([start])
-    else:
-        inside = record.time[(record.time > start) & (record.time < stop)]
-        times = np.concatenate(([start], inside, [stop]))
     result = []
     for b in range(WIDTH):
+        if stops is None:
+            times = np.array([start])
+        else:
+            inside = record.time[(record.time > start) & (record.time < stops[b])]
+            times = np.concatenate(([start], inside, [stops[b]]))
         bitline = np.interp(times, record.time, record[BITLINES[b]])
         reference = np.interp(times, record.time, record[REFERENCES[b]])
         sign = 1 if word >> b & 1 else -1
@@ -244,6 +247,19 @@ def sense_window(record, read):
     return enable[0], ends[0] if ends else read.sample
 
 
+def decision_times(record, enable, disable):
+    """Per bit, the first fall of either strongarm output below half supply after SAE rises.
+
+    A latch that has not decided by the time SAE falls is taken to decide then.
+    """
+    result = []
+    for positive, negative in DECISIONS:
+        lower = np.minimum(record[positive], record[negative])
+        times = [t for t, sense in crossings(record.time, lower, threshold(record)) if sense < 0 and enable < t < disable]
+        result.append(times[0] if times else disable)
+    return result
+
+
 def power_down_changes(record):
     start = reset_release(record)
     count = 0
@@ -252,8 +268,8 @@ def power_down_changes(record):
     return count
 
 
-def word_figures(record, words, counted):
-    """Errors, worst access, and bitline distances at and after SAE over reads that cover every word."""
+def word_figures(record, words, counted, decide=True):
+    """Errors, worst access, and bitline distances at SAE and until each latch decides, over reads of every word."""
     addresses = {read.address for read in counted}
     if len(counted) < len(words) or len(addresses) < len(words):
         raise MeasureError(f"{len(counted)} reads of {len(addresses)} addresses, need every one of {len(words)}")
@@ -262,7 +278,7 @@ def word_figures(record, words, counted):
     access = 0.0
     least = math.inf
     swing = 0.0
-    decide = math.inf
+    deciding = math.inf
     for read in counted:
         word = words[read.address]
         errors += data_at(record, read.sample) != word
@@ -273,7 +289,9 @@ def word_figures(record, words, counted):
         least = min(least, *at_enable)
         zeros = [d for b, d in enumerate(at_enable) if not word >> b & 1]
         swing = max(swing, *zeros) if zeros else swing
-        decide = min(decide, *distances(record, word, enable, disable))
+        if decide:
+            stops = decision_times(record, enable, disable)
+            deciding = min(deciding, *distances(record, word, enable, stops))
 
     return {
         "errors": errors,
@@ -281,7 +299,7 @@ def word_figures(record, words, counted):
         "access_ns": access * 1e9,
         "min_mv": least * 1e3,
         "swing_mv": swing * 1e3,
-        "decide_mv": decide * 1e3,
+        **({"decide_mv": deciding * 1e3} if decide else {}),
     }
 
 
@@ -294,7 +312,7 @@ def read_figures(record, words):
 
 def fixed_figures(record, words):
     record.require(FIXED_COLUMNS)
-    figures = word_figures(record, words, reads(record, reset_release(record)))
+    figures = word_figures(record, words, reads(record, reset_release(record)), decide=False)
     return {name: figures[name] for name in ("errors", "reads", "access_ns", "min_mv")}
 
 

@@ -28,7 +28,9 @@ class Bench:
     def __init__(self, columns=READ_COLUMNS):
         self.columns = columns
         self.points = {name: [(0.0, 0.0)] for name in columns}
-        for name, level in [("vdd", VDD), *[(f"bl{b}", VDD) for b in range(16)], *[(f"ref{b}", REF) for b in range(16)]]:
+        levels = [("vdd", VDD), *[(f"bl{b}", VDD) for b in range(16)], *[(f"ref{b}", REF) for b in range(16)],
+                  *[(f"out{side}{b}", VDD) for b in range(16) for side in "pn"]]
+        for name, level in levels:
             if name in self.points:
                 self.points[name].append((5 * NS, level))
 
@@ -55,13 +57,14 @@ class Bench:
 
 
 def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitch=False, fault=False, ready=True,
-          cal_rises=CAL_RISES):
+          cal_rises=CAL_RISES, decide=None):
     """Calibration, reads of words 0 to 31, a power-down pulse with the clock stopped, a read of word 5.
 
     access, low and droop map a read index to the access time (ns), the '0' distance at SAE (V)
-    and the least '1' distance while SAE is high (V). corrupt maps a read index to a bit mask.
+    and the least '1' distance while SAE is high (V). corrupt maps a read index to a bit mask. decide maps a
+    read index to the time (ns after the rise) at which every latch decides, or None for a latch that never does.
     """
-    access, low, droop, corrupt = access or {}, low or {}, droop or {}, corrupt or {}
+    access, low, droop, corrupt, decide = access or {}, low or {}, droop or {}, corrupt or {}, decide or {}
     b = Bench()
     b.step("rst_n", 10 * NS, VDD)
 
@@ -92,6 +95,10 @@ def bench(path, reads=33, access=None, low=None, droop=None, corrupt=None, glitc
         b.step("sae", rise + 3 * NS, VDD)
         b.step("sae", rise + 5 * NS, 0)
         for bit in range(16):
+            if decide.get(i, 4.8) is not None:
+                side = "n" if word >> bit & 1 else "p"
+                b.step(f"out{side}{bit}", rise + decide.get(i, 4.8) * NS, 0)
+                b.step(f"out{side}{bit}", rise + 5 * NS, VDD)
             line = f"bl{bit}"
             if not word >> bit & 1:
                 b.ramp(line, rise + 1 * NS, REF - low.get(i, 0.2), 2 * NS)
@@ -149,6 +156,13 @@ def test_worst_is_picked(tmp_path, order):
     assert result["min_mv"] == pytest.approx(120, abs=1e-6)
     assert result["swing_mv"] == pytest.approx(300, abs=1e-6)
     assert result["decide_mv"] == pytest.approx(60, abs=1e-6)
+
+
+@pytest.mark.parametrize("when, expected", [(3.4, 200), (3.7, 155), (None, 60)])
+def test_decision_ends_the_window(tmp_path, when, expected):
+    # the '1' droops from 250 to 60 mV between 3.5 and 4.0 ns, and a latch that decides at 3.75 ns sees 155 mV
+    result = figures(bench(tmp_path, droop={20: 0.06}, decide={20: when}))
+    assert result["decide_mv"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_wrong_data_and_power_down(tmp_path):
