@@ -117,6 +117,8 @@ bypass=1    285 s   169.13   237.60   -148.51   3.4791
 
 ``xtrtol=2`` raises the truncation tolerance that the XSPICE devices force down to 1, and moved decide_mv by 1.9 mV. ``bypass=1`` skips the evaluation of a device whose terminal voltages changed by less than the relative tolerance, and moved swing_mv by 1.2 mV. Larger xtrtol values were not run. ``xtrtol=1.5`` gave exactly the figures and time points of a run without it, so the value is taken as a whole number.
 
+``xtrtol=2`` was tried once more after decide_mv was changed to end at each latch's own decision, on the replica that tracks the cell and the extracted core (read bench, 2026-12-25, same deck with and without the option). It saved 13 to 17% of the CPU, and moved swing_mv by 1.32 mV at tt and 1.00 mV at ss_cold, decide_mv by 1.02 mV at ss_cold and access_ns by at most 5.8 ps, so it was not kept.
+
 The fixed-tap and tap benches hold no XSPICE device, so ngspice keeps trtol at 7 there and the maximum step sets the accuracy. On the fixed-tap read at ss_cold with tap 3 (the crosstemp bench's second run), a 10 ns maximum step in place of 1 ns moved access_ns from 5.4644 to 5.4476 ns and min_mv from 232.73 to 234.48 mV. On the tap bench at tt, starting the clock 40 ns earlier moved swing_mv_tap2 from 327.7 to 334.1 mV, and with a 5 ns maximum step as well swing_mv_tap6 moved from 949.1 to 936.1 mV. Both benches keep their step, and the tap bench its timing.
 
 On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, and the step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
