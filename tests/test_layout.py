@@ -28,7 +28,14 @@ def centre(polygon):
 
 def source_vias(library):
     """{(row, column): line} from the via1 cuts placed in the top cell over the array."""
-    core = layout.Core(tuple(layout.TRACKS), 8)
+    core = layout.Core(tuple(layout.LAYERS), 8)
+    sites = {}
+    for row in range(16):
+        for column in range(16):
+            for line in layout.LAYERS:
+                site = round(core.slot_x(column, line), 4), round(core.stub_y(row, column), 4)
+                assert site not in sites
+                sites[site] = row, column, line
     found = {}
     for polygon in top_of(library).polygons:
         if (polygon.layer, polygon.datatype) != layout.VIA1:
@@ -36,13 +43,9 @@ def source_vias(library):
         x, y = centre(polygon)
         if y < 0:
             continue
-        pair, offset = divmod(y, layout.PAIR)
-        row = 2 * int(pair) + (offset > layout.AXIS)
-        assert min(abs(offset - layout.SOURCE_Y), abs(offset - 2 * layout.AXIS + layout.SOURCE_Y)) < 1e-6
-        column, local = divmod(x, core.pitch)
-        line = next(name for name, (track, _) in layout.TRACKS.items() if abs(local - track) < 1e-6)
-        assert (row, int(column)) not in found
-        found[row, int(column)] = line
+        row, column, line = sites[round(x, 4), round(y, 4)]
+        assert (row, column) not in found
+        found[row, column] = line
     return found
 
 
@@ -95,7 +98,7 @@ def test_every_port_is_labelled_on_its_metal(tmp_path):
 
 def test_core_size():
     (x0, y0), (x1, y1) = top_of(layout.coded(lines_of(TABLES["cos32"]))).bounding_box()
-    assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (42.6, 81.26)
+    assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (28.89, 81.56)
 
 
 @pytest.mark.parametrize("rows, message", [
