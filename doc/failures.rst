@@ -150,3 +150,8 @@ Comparator leaked in power-down
 -------------------------------
 
 The standby bench measured 2.4 uA at ff_hot (2026-12-25) against 0.057 uA before the replica was rebuilt. The comparator's l = 0.15 um output mirror pfets leaked 2 uA into their grounded outputs, and the l = 0.15 um SAE driver pfet leaked through its off state. The mirror now runs from a header that is off while the comparator is disabled, and the SAE driver from a header that is off in power-down; the block alone then draws 0.3 uA at ff_hot, and the standby bench gives 0.38 uA at ff_hot (2026-12-25).
+
+Switched source lines coupled to each other in the drawn core
+-------------------------------------------------------------
+
+This one came from the extracted core. Each column of the first drawn core carried its own four source-line tracks, with sla and slb side by side on met3 0.30 um apart. The Magic extraction of ``signoff run signoff/rom_core.toml`` gave sla 348 fF, 210 fF of it to slb, and because the two lines swing in opposite directions on every sequential read, the power bench at tt (``signoff sim signoff/sevrow.toml power --corner tt``, 2026-12-25) put 1.83 pJ per read on the source-line supply against 0.21 pJ on the schematic. Columns now come in mirrored pairs that share one set of tracks. sla and slb take the outer slots on met3 and met4 and trade layers halfway up the array, with vss and slv between them on met2. Without a shield the bitlines that face each other across the gap between pairs coupled 3.2 fF, and the edge bitlines, which face a dummy on vss there, fell 1.6% slower than the rest in that configuration's core bench at ff_hot, so a vss line on met1 now runs in each gap. The same power bench (``--samples 0``, 2026-12-25) then gave 0.60 pJ, with sla at 125 fF and 21 fF of it to slb, and the core's area in ``signoff run signoff/rom_core.toml`` fell from 3462 to 2356 um2.
