@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the read path, with its cause and the fix that followed. All of them came from schematic runs with ``signoff sim``.
+Each entry is a failure met while designing the read path, with its cause and the fix that followed. The entries up to the drawn core came from schematic runs with ``signoff sim``, and the later ones name their runs, most of them on the extracted core.
 
 Cell length 3 gave too steep a bitline at ss_cold
 -------------------------------------------------
@@ -162,3 +162,8 @@ Sense reference node smaller than the drawn bitline
 ---------------------------------------------------
 
 The sampled reference node was sized at 19.7 fF to match the schematic bitline, but the drawn bitline is about 30 fF, of which about 3 fF is the latch's own input. StrongARM kickback then dropped the reference further than the bitline, and a '1' drooped 96 mV against its reference at ss_cold in the mismatch run (signoff run, 2026-12-25). The reference capacitor is now 3.45 um square (26.4 fF) and the sense bench's bitlines carry 27 fF, the drawn bitline less the latch. The worst droop over 8 samples at each ss corner fell to 82.0 mV (sense bench, 2026-12-25), still above the 80 mV line. The offset sigma of sample 3 at ss_hot rose from 10.4 to 11.4 mV; the bench steps its input by 4 mV, so a single sample's sigma moves by about that much with any change. Both rows stay open.
+
+Switched source lines coupled to each other in the drawn core
+-------------------------------------------------------------
+
+Each column of the first drawn core carried its own four source-line tracks, with sla and slb side by side on met3 0.30 um apart. The Magic extraction of ``signoff run signoff/rom_core.toml`` gave sla 348 fF, 210 fF of it to slb, and because the two lines swing in opposite directions on every sequential read, the power bench at tt (``signoff sim signoff/sevrow.toml power --corner tt``, 2026-12-25) put 1.83 pJ per read on the source-line supply against 0.21 pJ on the schematic. Columns now come in mirrored pairs that share one set of tracks. sla and slb take the outer slots on met3 and met4 and trade layers halfway up the array, with vss and slv between them on met2. Without a shield the bitlines that face each other across the gap between pairs coupled 3.2 fF, and the edge bitlines, which face a dummy on vss there, fell 1.6% slower than the rest in that configuration's core bench at ff_hot, so a vss line on met1 now runs in each gap. The same power bench (``--samples 0``, 2026-12-25) then gave 0.60 pJ, with sla at 125 fF and 21 fF of it to slb, and the core's area in ``signoff run signoff/rom_core.toml`` fell from 3462 to 2356 um2.
