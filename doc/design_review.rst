@@ -19,7 +19,7 @@ First review
      - At sf_cold, precharge returned on SAE rising pulls a '0' bitline back above VREF while a slow latch is still deciding.
      - high
      - SAE turns the word line off (wlen = run and not sae in read_timer). Precharge returns only on DONE from the dummy latch. SAE is armed only between a CLK rise and DONE.
-     - sense bench, row done_margin (DONE after the last SR latch switches, at every corner and with mismatch at the ss corners). The read bench's decide_mv is taken until SAE falls, and kickback after the decision makes it negative at most corners, so it does not show R1 yet (pending).
+     - sense bench, row done_margin (DONE after the last SR latch switches, at every corner and with mismatch at the ss corners); read bench figure decide_mv, the least bitline distance from its reference from SAE until that bit's StrongARM decides, over every bit of every read (printed, not judged by a row).
    * - R2
      - StrongARM kickback drops a lone bitline while the shared VREF recovers, so a '1' at the droop limit sits within the offset.
      - high
