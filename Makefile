@@ -52,12 +52,15 @@ corners: rom rtl
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges,
 # and a read with mismatch at ff_hot; logs and tables in build/crossings
+# Every run goes ahead after a missed row, and the target fails at the end if any run missed or failed.
 crossings: rom rtl
+	status=0; \
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml taps sense --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
-	  signoff sim benches/crossings_core.toml core --corner $$corner --out build/crossings/core_$$corner || exit 1; \
-	done
-	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch
+	  signoff sim benches/crossings.toml taps sense --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
+	  signoff sim benches/crossings_core.toml core --corner $$corner --out build/crossings/core_$$corner || status=1; \
+	done; \
+	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch || status=1; \
+	exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet" >&2
