@@ -167,3 +167,12 @@ Switched source lines coupled to each other in the drawn core
 -------------------------------------------------------------
 
 Each column of the first drawn core carried its own four source-line tracks, with sla and slb side by side on met3 0.30 um apart. The Magic extraction of ``signoff run signoff/rom_core.toml`` gave sla 348 fF, 210 fF of it to slb, and because the two lines swing in opposite directions on every sequential read, the power bench at tt (``signoff sim signoff/sevrow.toml power --corner tt``, 2026-12-25) put 1.83 pJ per read on the source-line supply against 0.21 pJ on the schematic. Columns now come in mirrored pairs that share one set of tracks. sla and slb take the outer slots on met3 and met4 and trade layers halfway up the array, with vss and slv between them on met2. Without a shield the bitlines that face each other across the gap between pairs coupled 3.2 fF, and the edge bitlines, which face a dummy on vss there, fell 1.6% slower than the rest in that configuration's core bench at ff_hot, so a vss line on met1 now runs in each gap. The same power bench (``--samples 0``, 2026-12-25) then gave 0.60 pJ, with sla at 125 fF and 21 fF of it to slb, and the core's area in ``signoff run signoff/rom_core.toml`` fell from 3462 to 2356 um2.
+
+Sense offset from the latch nfets and droop from the early drain fall
+---------------------------------------------------------------------
+
+The sense bench's deck for ss_hot sample 3 (offset sigma 11.37 mV) was run again with the mismatch of one group of devices taken out at a time (2026-12-25). Without the input pair's mismatch the sigma was 8.60 mV, and without the latch nfets' it was 4.86 mV, while the latch pfets' mismatch moved it by less than 0.01 mV because they stay off until the decision is made. The latch nfets, not the pair, carried most of the offset. A waveform of one latch deciding a '1' at ss_cold showed that the droop comes in the first 90 ps after SAE, while the winning drain node falls by about 1.2 V and the other by only 0.4 V. The bitline takes the kick of its own drain well before the reference takes the kick of the other, and the difference had recovered to within 50 mV of its start by the time both drains were low.
+
+Three changes followed, and the dummy latch took the same ones. The tail is now 0.8 um wide instead of 1.2 um, so the tail node falls more slowly and the pair works nearer its threshold with more gain ahead of the latch nfets. Alone, this took sample 3's sigma at ss_hot from 11.37 to 8.53 mV and added 62 ps to the resolve time of ss_cold sample 2. Each input also sees the far drain node through an nfet of 0.7/0.3 with its source and drain tied, so that the winning side's early fall pulls the reference down with the bitline. On the deck of ss_cold sample 7, neutralisers 1, 2 and 3 um wide took the droop from 82.0 to 65.2, 53.0 and 34.6 mV and added 29 to 68 ps of resolve time, and at tt the 1 um pair cost each latch 15 fJ per read, so 0.7 um was kept. The input pair is drawn as two fingers on a shared drain, which halves its drain junction and pays for much of the charge that the neutralisers add.
+
+On the sense bench at ss_cold and ss_hot with 8 samples (``signoff sim``, 2026-12-25) the worst offset sigma fell to 8.70 mV (ss_hot sample 5) and the pooled sigma to 6.5 mV at ss_cold and 6.7 mV at ss_hot. The worst droop fell to 69.2 mV (ss_cold sample 1). The resolve time rose to at most 720.9 ps at ss_cold and 725.8 ps at ss_hot, and the least DONE margin is 142.6 ps. At sf_cold with 8 samples the resolve time is at most 664.6 ps and the DONE margin at least 104.3 ps. On the nominal corners every read was right, DONE followed the latches by 172 to 297 ps, and the droop was 27 to 67 mV. The power bench at tt gave 1.99 pJ per read for the sense latches and DOUT drivers (1.95 before), and the read bench at ss_cold gave no misread word, min_mv 230.85, decide_mv 143.61 and an access time of 5.034 ns (4.97 before). Both rows are met.
