@@ -11,8 +11,8 @@ xmleft left bl tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 
 xmright right ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ area for offset sigma, two fingers on one drain
 xmlatchln outp outn left vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ regeneration gain
 xmlatchrn outn outp right vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ regeneration gain
-xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ longer for matching
-xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ longer for matching
+xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, off until the outputs split
+xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, off until the outputs split
 
 * kickback neutralisers
 * each input also sees the far drain node, so the winning side's early fall pulls both inputs down alike

@@ -74,7 +74,7 @@ The source lines and bitlines cost more on the drawn core because its wiring is 
 
 The core, drawn by sevrow/layout.py for tables/cos32.hex (doc/rom_core.png), measures 28.89 by 81.56 um, 2356 um², against 3885 um² for the plain 32-row array of the same cell drawn by the same script (`make layout`), one transistor per bit with the same paired columns. `signoff run signoff/rom_core.toml` passes DRC in KLayout and Magic, LVS and its row (bitline wiring capacitance within 2% from column to column: 0.555%, 792.5 fF in all). Drawn for tests/cases/walking.hex and tests/cases/zeros.hex outside CI on 2026-12-25, it passed again, at 774.1 fF and 0.40%, and 759.1 fF and 0.40%.
 
-A second table, tests/cases/walking.hex, read at tt outside CI on 2026-12-25 (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`): 0 words misread, first tap 1, access 3.43 ns, distance from VREF 208.5 mV.
+A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit c7b0123 (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.43 ns and the weakest bitline sat 231.9 mV from VREF at SAE. The run took 6.9 CPU minutes.
 
 Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings`, outside CI).
 
