@@ -167,3 +167,26 @@ Switched source lines coupled to each other in the drawn core
 -------------------------------------------------------------
 
 Each column of the first drawn core carried its own four source-line tracks, with sla and slb side by side on met3 0.30 um apart. The Magic extraction of ``signoff run signoff/rom_core.toml`` gave sla 348 fF, 210 fF of it to slb, and because the two lines swing in opposite directions on every sequential read, the power bench at tt (``signoff sim signoff/sevrow.toml power --corner tt``, 2026-12-25) put 1.83 pJ per read on the source-line supply against 0.21 pJ on the schematic. Columns now come in mirrored pairs that share one set of tracks. sla and slb take the outer slots on met3 and met4 and trade layers halfway up the array, with vss and slv between them on met2. Without a shield the bitlines that face each other across the gap between pairs coupled 3.2 fF, and the edge bitlines, which face a dummy on vss there, fell 1.6% slower than the rest in that configuration's core bench at ff_hot, so a vss line on met1 now runs in each gap. The same power bench (``--samples 0``, 2026-12-25) then gave 0.60 pJ, with sla at 125 fF and 21 fF of it to slb, and the core's area in ``signoff run signoff/rom_core.toml`` fell from 3462 to 2356 um2.
+
+Thermometer taps of gate capacitors
+-----------------------------------
+
+This is the third recorded attempt on the step and swing-ratio rows. The bottom plates of unselected tap capacitors were printed first: at ss_cold and ff_hot each follows the replica bitline within about 10 mV at sense-enable, except one switched off 25 ns earlier that still held 38 mV at ss_cold. An unselected capacitor and its shorting pfet form a closed loop, so even that residue moves no charge onto the replica bitline, and switching capacitors off between taps was not the cause. Two causes were found instead. The kit's MIM capacitance follows the capacitor corner, and an AC run of a 10 um square gave 234 fF at ss (cap high) against 180 fF at ff (cap low), while the extracted bitline is mostly wire and does not move. Binary taps also tie steps 0-1 and 2-3 to one capacitor, although the corners move those two steps by different amounts.
+
+The taps are now seven thin-oxide pfet gate capacitors (l = 1 um) in one n-well tied to the replica bitline, and a static decoder turns TAP[2:0] into a thermometer code, so that tap k adds capacitor k to those of tap k-1 and each step is sized on its own. Their capacitance moves by under 4% over the corners. The ports and the controller are unchanged. On the taps bench at every corner (``taps tapratio --samples 0``, run final1, 2026-12-25) the swings and steps are:
+
+======== ========================== ==========================
+Corner   Swing, taps 0 to 4 (mV)    Step, taps 0-1 to 3-4 (mV)
+======== ========================== ==========================
+tt       158, 444, 729, 1019, 1303  285.7, 285.3, 289.5, 284.0
+ss_cold  176, 463, 786, 1093, 1348  286.7, 323.7, 306.5, 255.2
+ss_hot   172, 454, 727, 987, 1256   281.9, 272.5, 260.4, 269.3
+ff_hot   162, 412, 639, 881, 1112   249.2, 227.5, 241.9, 231.2
+sf_cold  162, 456, 751, 1032, 1292  294.7, 294.6, 281.5, 260.0
+======== ========================== ==========================
+
+Both step rows are met, with little margin on step 1-2, whose spread between ss_cold and ff_hot (1.42) is close to the 1.44 that the two bounds allow. At ss_cold the bitline speeds up between about 0.45 and 0.8 V of swing. At ff_hot the comparator's output rises slowly near balance, so on slow replica ramps sense-enable comes while the replica is still 37 to 50 mV above VREF, which shortens the ff_hot steps at higher taps. Tap 0 rose to 176 mV at ss_cold, because the n-well's junction is a fixed load on the replica. The replica lift stays at most 119 mV (ff_hot) and t_post is 484.3 ps at ss_cold.
+
+The swing ratio of ss_hot over ss_cold is 0.982, 0.924, 0.903 and 0.932 at taps 1 to 4 (tapratio bench, run final1), so that row is still missed. The replica's crossing time grows by the same factor of about 1.70 from -40 to 125 C at every tap, while the bitline's time to a given swing grows by 1.69 over its first 0.2 V and by 1.95 between 0.7 and 0.8 V. These changes were tried on direct runs of the same decks and not kept. A keeper of five units on the replica in place of three raised the ratio by about 0.005. A cascode between the replica cells and the replica bitline left the replica's factor at 1.70. A 40 um high-resistance poly resistor from the supply to the replica bitline raised the ratio by about 0.025, but widened the spread of step 1-2 past 1.44. Thick-oxide gate capacitors for steps 1-2 and 2-3 raised the ratio at taps 2 and 4 to 0.944 and 0.951 and narrowed the spread of step 1-2 to 1.34, but their larger well lifted tap 0 to 211 mV at ss_cold. A pull-up mirrored from the comparator's load, which should have moved the firing point to balance, lengthened t_post at ss_cold instead.
+
+The read bench at ss_cold and ff_hot (``read --corner ss_cold,ff_hot --samples 0``, run read2, 2026-12-25) misread no word, first passed at tap 1 and left the weakest bitline 226.9 mV (ss_cold) and 220.2 mV (ff_hot) from VREF. The replica's energy per read grew, though: the power bench at tt (run power1, 2026-12-25) gives energy_replica_pj 1.757 against 1.600, with energy_enable_pj at 0.879. Calibration keeps tap 2 at tt, whose swing rose from 600 to 729 mV, because the n-well's junction and the seven switches raised tap 0 from 74 to 158 mV and step 1-2 had to grow from 242 to 285 mV to keep ff_hot above 225 mV. Sense-enable then comes about 0.27 ns later, and the comparator and keepers draw current for that much longer. A larger kick-cancelling capacitor (3.9 um square) lowered tap 0 by less than it lowered tap 1 and cut step 0-1 to 195 mV at ss_cold, so it was not kept. This attempt therefore meets the two step rows at the cost of about 0.16 pJ per read of replica energy, and the swing-ratio row stays open.

@@ -1,4 +1,4 @@
-* replica-bitline sense-enable delay: replica row and column of array cells, eight taps, vref comparator, sae driver, dummy latch
+* replica-bitline sense-enable delay: replica row and column of array cells, eight thermometer taps, vref comparator, sae driver, dummy latch
 .subckt sae_delay wlen arm tap0 tap1 tap2 pchb pd vref sae done vdd vdde vss
 
 * replica word line
@@ -37,23 +37,100 @@ cwrbl rbl vss 6f
 
 * kick-cancelling charge
 * about 60 fC at 1.8 V leaves rbl as the replica word line rises, a fixed offset on every tap's swing; it keeps
-* tap 0 under 100 mV at ss_cold, where vref crossing to sae takes 0.5 to 0.65 ns, without raising c_rep(0) past the lift budget
+* tap 0 under 200 mV at ss_cold, where vref crossing to sae takes 0.4 to 0.5 ns, without raising c_rep(0) past the lift budget
 xikn kc rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xikp kc rwl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xck rbl kc sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
-* binary taps of about 5.4, 9.5 and 23 c_bl; tap 2 is less than twice tap 1 because the bitline keeper lets go
-* below about 0.8 V and the bitline then speeds up
-* a capacitor's bottom plate is grounded by its nfet when the tap bit is set and shorted to rbl otherwise
-xc0 rbl b0 sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
-xc1 rbl b1 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-xc2 rbl b2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xms0 b0 tap0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms1 b1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms2 b2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmh0 b0 tap0 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmh1 b1 tap1 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmh2 b2 tap2 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tap decoder, thermometer code th1 to th7
+* static while the tap holds, so it draws nothing per read; l=0.5 keeps its leakage low in power-down,
+* where the controller still holds the tap
+* nor3 and inverter: th1
+xd1p1 d1a tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p2 d1b tap1 d1a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p3 th1b tap2 d1b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n1 th1b tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n2 th1b tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n3 th1b tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nor2 and inverter: th2
+xd2p1 d2a tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p2 th2b tap2 d2a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2n1 th2b tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2n2 th2b tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* aoi21 and inverter: th3 = tap2 | tap1 & tap0
+xd3p1 d3a tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p2 th3b tap1 d3a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p3 th3b tap0 d3a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n1 th3b tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n2 th3b tap1 d3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n3 d3n tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* oai21 and inverter: th5 = tap2 & (tap1 | tap0)
+xd5p1 th5b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5p2 d5p tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5p3 th5b tap0 d5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5n1 th5b tap2 d5n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5n2 d5n tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5n3 d5n tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nand2 and inverter: th6
+xd6p1 th6b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd6p2 th6b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd6n1 th6b tap2 d6n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd6n2 d6n tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nand3 and inverter: th7
+xd7p1 th7b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd7p2 th7b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd7p3 th7b tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd7n1 th7b tap2 d7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd7n2 d7a tap1 d7b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd7n3 d7b tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inverters
+xi1p th1 th1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n th1 th1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p th2 th2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n th2 th2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p th3 th3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3n th3 th3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi5p th5 th5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi5n th5 th5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6p th6 th6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6n th6 th6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi7p th7 th7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi7n th7 th7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* thermometer taps: tap k adds capacitor k to those of tap k-1, so each step has a capacitor of its own;
+* binary taps tied steps 0-1 and 2-3 to one capacitor while corners moved them by different amounts
+* pfet gate capacitors, l=1 for a channel much faster than the replica ramp: thin gate oxide moves under 4%
+* between the ss and ff corners, where mim moved by 30% against a bitline that is mostly wire
+* widths set each step near 270 mV over corners; step 1-2 spreads most (ff_hot against ss_cold), because
+* the cold bitline speeds up between 0.45 and 0.8 V of swing and the comparator fires early at ff_hot
+xc1 rbl b1 rbl rbl sky130_fd_pr__pfet_01v8 w=18.9 l=1 ad=5.48 as=5.48 pd=38.38 ps=38.38
+xc2 rbl b2 rbl rbl sky130_fd_pr__pfet_01v8 w=18.55 l=1 ad=5.38 as=5.38 pd=37.68 ps=37.68
+xc3 rbl b3 rbl rbl sky130_fd_pr__pfet_01v8 w=21.6 l=1 ad=6.26 as=6.26 pd=43.78 ps=43.78
+xc4 rbl b4 rbl rbl sky130_fd_pr__pfet_01v8 w=31.5 l=1 ad=9.13 as=9.13 pd=63.58 ps=63.58
+* taps 5 to 7 only continue the law, as the swing nears the supply
+xc5 rbl b5 rbl rbl sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc6 rbl b6 rbl rbl sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc7 rbl b7 rbl rbl sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* a capacitor's gate is grounded by its nfet when selected and shorted to rbl otherwise
+* nfets of about 1 um per 5 um of capacitor, as for the mim taps per fF
+xms1 b1 th1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 b2 th2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3 b3 th3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* th4 is tap2 itself
+xms4 b4 tap2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xms5 b5 th5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms6 b6 th6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms7 b7 th7 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* weak shorts: an unselected gate follows rbl within a few mV at sae
+xmh1 b1 th1 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh2 b2 th2 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh3 b3 th3 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh4 b4 tap2 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh5 b5 th5 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh6 b6 th6 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh7 b7 th7 rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the capacitors' n-well, tied to rbl: about 16 by 20 um, a fixed load at every tap
+xcw vss rbl sky130_fd_pr__model__parasitic__diode_pd2nw area=320 perim=72
 
 * comparator against vref, on from arm until sae
 * the trip is rbl crossing vref, so the replica drops the 250 mV the sense latches decide against at every
