@@ -176,3 +176,26 @@ The sense bench's deck for ss_hot sample 3 (offset sigma 11.37 mV) was run again
 Three changes followed, and the dummy latch took the same ones. The tail is now 0.8 um wide instead of 1.2 um, so the tail node falls more slowly and the pair works nearer its threshold with more gain ahead of the latch nfets. Alone, this took sample 3's sigma at ss_hot from 11.37 to 8.53 mV and added 62 ps to the resolve time of ss_cold sample 2. Each input also sees the far drain node through an nfet of 0.7/0.3 with its source and drain tied, so that the winning side's early fall pulls the reference down with the bitline. On the deck of ss_cold sample 7, neutralisers 1, 2 and 3 um wide took the droop from 82.0 to 65.2, 53.0 and 34.6 mV and added 29 to 68 ps of resolve time, and at tt the 1 um pair cost each latch 15 fJ per read, so 0.7 um was kept. The input pair is drawn as two fingers on a shared drain, which halves its drain junction and pays for much of the charge that the neutralisers add.
 
 On the sense bench at ss_cold and ss_hot with 8 samples (``signoff sim``, 2026-12-25) the worst offset sigma fell to 8.70 mV (ss_hot sample 5) and the pooled sigma to 6.5 mV at ss_cold and 6.7 mV at ss_hot. The worst droop fell to 69.2 mV (ss_cold sample 1). The resolve time rose to at most 720.9 ps at ss_cold and 725.8 ps at ss_hot, and the least DONE margin is 142.6 ps. At sf_cold with 8 samples the resolve time is at most 664.6 ps and the DONE margin at least 104.3 ps. On the nominal corners every read was right, DONE followed the latches by 172 to 297 ps, and the droop was 27 to 67 mV. The power bench at tt gave 1.99 pJ per read for the sense latches and DOUT drivers (1.95 before), and the read bench at ss_cold gave no misread word, min_mv 230.85, decide_mv 143.61 and an access time of 5.034 ns (4.97 before). Both rows are met.
+
+Thermometer taps of gate capacitors
+-----------------------------------
+
+This is the third recorded attempt on the step and swing-ratio rows. The bottom plates of unselected tap capacitors were printed first: at ss_cold and ff_hot each follows the replica bitline within about 10 mV at sense-enable, except one switched off 25 ns earlier that still held 38 mV at ss_cold. An unselected capacitor and its shorting pfet form a closed loop, so even that residue moves no charge onto the replica bitline, and switching capacitors off between taps was not the cause. Two causes were found instead. The kit's MIM capacitance follows the capacitor corner, and an AC run of a 10 um square gave 234 fF at ss (cap high) against 180 fF at ff (cap low), while the extracted bitline is mostly wire and does not move. Binary taps also tie steps 0-1 and 2-3 to one capacitor, although the corners move those two steps by different amounts.
+
+The taps are now seven thin-oxide pfet gate capacitors (l = 1 um) in one n-well tied to the replica bitline, and a static decoder turns TAP[2:0] into a thermometer code, so that tap k adds capacitor k to those of tap k-1 and each step is sized on its own. Their capacitance moves by under 4% over the corners. The ports and the controller are unchanged. On the taps bench at every corner (``taps tapratio --samples 0``, run final1, 2026-12-25) the swings and steps are:
+
+======== ========================== ==========================
+Corner   Swing, taps 0 to 4 (mV)    Step, taps 0-1 to 3-4 (mV)
+======== ========================== ==========================
+tt       158, 444, 729, 1019, 1303  285.7, 285.3, 289.5, 284.0
+ss_cold  176, 463, 786, 1093, 1348  286.7, 323.7, 306.5, 255.2
+ss_hot   172, 454, 727, 987, 1256   281.9, 272.5, 260.4, 269.3
+ff_hot   162, 412, 639, 881, 1112   249.2, 227.5, 241.9, 231.2
+sf_cold  162, 456, 751, 1032, 1292  294.7, 294.6, 281.5, 260.0
+======== ========================== ==========================
+
+Both step rows are met, with little margin on step 1-2, whose spread between ss_cold and ff_hot (1.42) is close to the 1.44 that the two bounds allow. At ss_cold the bitline speeds up between about 0.45 and 0.8 V of swing. At ff_hot the comparator's output rises slowly near balance, so on slow replica ramps sense-enable comes while the replica is still 37 to 50 mV above VREF, which shortens the ff_hot steps at higher taps. Tap 0 rose to 176 mV at ss_cold, because the n-well's junction is a fixed load on the replica. The replica lift stays at most 119 mV (ff_hot) and t_post is 484.3 ps at ss_cold.
+
+The swing ratio of ss_hot over ss_cold is 0.982, 0.924, 0.903 and 0.932 at taps 1 to 4 (tapratio bench, run final1), so that row is still missed. The replica's crossing time grows by the same factor of about 1.70 from -40 to 125 C at every tap, while the bitline's time to a given swing grows by 1.69 over its first 0.2 V and by 1.95 between 0.7 and 0.8 V. These changes were tried on direct runs of the same decks and not kept. A keeper of five units on the replica in place of three raised the ratio by about 0.005. A cascode between the replica cells and the replica bitline left the replica's factor at 1.70. A 40 um high-resistance poly resistor from the supply to the replica bitline raised the ratio by about 0.025, but widened the spread of step 1-2 past 1.44. Thick-oxide gate capacitors for steps 1-2 and 2-3 raised the ratio at taps 2 and 4 to 0.944 and 0.951 and narrowed the spread of step 1-2 to 1.34, but their larger well lifted tap 0 to 211 mV at ss_cold. A pull-up mirrored from the comparator's load, which should have moved the firing point to balance, lengthened t_post at ss_cold instead.
+
+The read bench at ss_cold and ff_hot (``read --corner ss_cold,ff_hot --samples 0``, run read2, 2026-12-25) misread no word, first passed at tap 1 and left the weakest bitline 226.9 mV (ss_cold) and 220.2 mV (ff_hot) from VREF. The replica's energy per read grew, though: the power bench at tt (run power1, 2026-12-25) gives energy_replica_pj 1.757 against 1.600, with energy_enable_pj at 0.879. Calibration keeps tap 2 at tt, whose swing rose from 600 to 729 mV, because the n-well's junction and the seven switches raised tap 0 from 74 to 158 mV and step 1-2 had to grow from 242 to 285 mV to keep ff_hot above 225 mV. Sense-enable then comes about 0.27 ns later, and the comparator and keepers draw current for that much longer. A larger kick-cancelling capacitor (3.9 um square) lowered tap 0 by less than it lowered tap 1 and cut step 0-1 to 195 mV at ss_cold, so it was not kept. With the tap calibrated at the other temperature end, the weakest bitline sits 202.5 mV (ss_cold) and 213.2 mV (ss_hot) from VREF with no word misread (crosstemp bench, run crosstemp1), and the standby current at ff_hot is 0.376 uA (standby bench, run standby1). This attempt therefore meets the two step rows at the cost of about 0.16 pJ per read of replica energy, and the swing-ratio row stays open.
