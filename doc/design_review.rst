@@ -126,8 +126,8 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
    * - T1
      - The replica does not track the cell. Its l = 2.5 um cells sit in another model bin than the array cell and its trip follows the pfet threshold, so the tap step ran from 56 to 256 mV over corners and a tap calibrated at -40 C left the weakest bitline 9.4 mV on the wrong side of VREF at 125 C.
      - high
-     - Replica of four array cells with taps scaled to the drawn bitline, tripped by a comparator against VREF whose tail is made of array cells, with a kick-cancelling charge and a keeper share matched to the bitline's.
-     - taps bench at every corner (rows tap0_swing, tap_step_min, tap_step_max, replica_lift), tapratio bench (rows tap_ratio_min, tap_ratio_max), crosstemp rows, locked differential row on the extracted core. The step and ratio rows are still missed (pending).
+     - Replica of four array cells with thermometer taps of gate capacitors sized to the drawn bitline, tripped by a comparator against VREF whose tail is made of array cells, with a kick-cancelling charge and a keeper share matched to the bitline's.
+     - taps bench at every corner (rows tap0_swing, tap_step_min, tap_step_max, replica_lift), tapratio bench (rows tap_ratio_min, tap_ratio_max), crosstemp rows, locked differential row on the extracted core. The ratio row is still missed after three recorded attempts (pending).
    * - T2
      - At ff_hot the weakest bitline was 41 mV from VREF at sense-enable and no run put mismatch there.
      - medium
@@ -162,7 +162,7 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
      - Calibrated cold and read hot, a 200 mV step and the untracked term leave the weakest bitline 96 mV from VREF.
      - high
      - Steps of 225 to 325 mV and a comparator whose delay follows the cell current.
-     - crosstemp rows at ss_cold and ss_hot; rows tap_step_min, tap_step_max and t_post (the last two still missed, pending).
+     - crosstemp rows at ss_cold and ss_hot; rows tap_step_min, tap_step_max and t_post (t_post still missed, pending).
    * - T9
      - A model without the word line's kick overstates the swing by about 200 mV.
      - medium

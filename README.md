@@ -107,7 +107,7 @@ Blocks
 | rom_core | spice/rom_core.spice, sevrow/layout.py | 256 cells (nfet 0.42/3.5) and 16 precharge columns; the netlist is written by `python -m sevrow.encode`, which calls sevrow/layout.py to draw build/gds/rom_core.gds for the same table |
 | bl_precharge | spice/bl_precharge.spice | precharge pfet, half-latch keeper, power-down clamp |
 | sense_latch | spice/sense_latch.spice | sampled reference node, StrongARM latch, nand SR latch, output driver |
-| sae_delay | spice/sae_delay.spice | replica word line at full driver size on four array cells, replica column with its own precharge and keepers, kick-cancelling charge, three binary MIM taps, comparator against VREF with a tail of array cells, SAE latch and driver, dummy latch |
+| sae_delay | spice/sae_delay.spice | replica word line at full driver size on four array cells, replica column with its own precharge and keepers, kick-cancelling charge, seven pfet gate-capacitor taps behind a thermometer decoder of TAP[2:0], comparator against VREF with a tail of array cells, SAE latch and driver, dummy latch |
 | done_latch | spice/done_latch.spice | dummy latch that raises DONE after the sense latches have resolved |
 | read_timer | spice/read_timer.spice | clock gate, run latch set by a CLK rise and cleared by DONE, PD or reset; PCHB, WLEN, arm |
 | sevrow_ctrl | rtl/sevrow_ctrl.sv | calibration state machine, launched on the falling clock edge |
