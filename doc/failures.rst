@@ -199,3 +199,8 @@ Both step rows are met, with little margin on step 1-2, whose spread between ss_
 The swing ratio of ss_hot over ss_cold is 0.982, 0.924, 0.903 and 0.932 at taps 1 to 4 (tapratio bench, run final1), so that row is still missed. The replica's crossing time grows by the same factor of about 1.70 from -40 to 125 C at every tap, while the bitline's time to a given swing grows by 1.69 over its first 0.2 V and by 1.95 between 0.7 and 0.8 V. These changes were tried on direct runs of the same decks and not kept. A keeper of five units on the replica in place of three raised the ratio by about 0.005. A cascode between the replica cells and the replica bitline left the replica's factor at 1.70. A 40 um high-resistance poly resistor from the supply to the replica bitline raised the ratio by about 0.025, but widened the spread of step 1-2 past 1.44. Thick-oxide gate capacitors for steps 1-2 and 2-3 raised the ratio at taps 2 and 4 to 0.944 and 0.951 and narrowed the spread of step 1-2 to 1.34, but their larger well lifted tap 0 to 211 mV at ss_cold. A pull-up mirrored from the comparator's load, which should have moved the firing point to balance, lengthened t_post at ss_cold instead.
 
 The read bench at ss_cold and ff_hot (``read --corner ss_cold,ff_hot --samples 0``, run read2, 2026-12-25) misread no word, first passed at tap 1 and left the weakest bitline 226.9 mV (ss_cold) and 220.2 mV (ff_hot) from VREF. The replica's energy per read grew, though: the power bench at tt (run power1, 2026-12-25) gives energy_replica_pj 1.757 against 1.600, with energy_enable_pj at 0.879. Calibration keeps tap 2 at tt, whose swing rose from 600 to 729 mV, because the n-well's junction and the seven switches raised tap 0 from 74 to 158 mV and step 1-2 had to grow from 242 to 285 mV to keep ff_hot above 225 mV. Sense-enable then comes about 0.27 ns later, and the comparator and keepers draw current for that much longer. A larger kick-cancelling capacitor (3.9 um square) lowered tap 0 by less than it lowered tap 1 and cut step 0-1 to 195 mV at ss_cold, so it was not kept. With the tap calibrated at the other temperature end, the weakest bitline sits 202.5 mV (ss_cold) and 213.2 mV (ss_hot) from VREF with no word misread (crosstemp bench, run crosstemp1), and the standby current at ff_hot is 0.376 uA (standby bench, run standby1). This attempt therefore meets the two step rows at the cost of about 0.16 pJ per read of replica energy, and the swing-ratio row stays open.
+
+Solver settings tried against the slower afternoon machine
+----------------------------------------------------------
+
+The clean-clone CI run at commit 908a9bf took 243 CPU minutes against 149.7 in the morning, most of it from a slower machine (README, CPU). Three settings were tried on the read bench at tt, side by side with an unchanged deck (2026-12-25). ``vntol=1e-5 abstol=1e-11`` took 579 s against 576 s, and a print step of 0.2 ns in place of 0.05 ns took 574 s, so neither saved anything. ``reltol=2e-3`` took 477 s, 17% less, but moved min_mv by 0.59 mV, access_ns by 3.3 ps and swing_mv by 2.07 mV, past the 1 mV bound, so the deck keeps the default tolerance.

@@ -18,21 +18,21 @@ Sevrow is a 512-bit mask-ROM read path in SKY130 for a sensor-interface chip who
 Results
 -------
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit e15558a, whose `make check` ran `signoff run signoff/sevrow.toml` and `signoff run signoff/rom_core.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic"; that label does not say that the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
+The figures below come from the clean-clone CI run of 2026-12-25 at commit 908a9bf (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|
 | words misread of 32 (read) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | words misread, 8 mismatch samples (read) | 0 | | 0 | 0 | | | met |
-| access time, worst of 32 reads (read) | 12 ns | 3.43 | 4.97 | 6.13 | 2.70 | 4.19 | met, stretch 8 ns met |
-| same, worst of 8 mismatch samples (read, not a row) | | | | 6.78 | | | |
-| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 231.4 | 229.5 | 230.6 | 182.9 | 228.6 | met |
-| same, worst of 8 mismatch samples (read) | 120 mV | | 223.3 (sample 4) | 225.0 (sample 4) | | | met |
+| access time, worst of 32 reads (read) | 12 ns | 3.74 | 5.18 | 6.45 | 3.06 | 4.40 | met, stretch 8 ns met |
+| same, worst of 8 mismatch samples (read, not a row) | | | | 7.08 | | | |
+| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 228.8 | 228.4 | 230.2 | 225.5 | 227.9 | met |
+| same, worst of 8 mismatch samples (read) | 120 mV | | 223.6 (sample 4) | 225.6 (sample 4) | | | met |
 | calibration cycles (read) | 40 | 6 | 6 | 6 | 6 | 6 | met |
 | first passing tap (read) | 1 to 6 | 1 | 1 | 1 | 1 | 1 | met |
-| average power at 1 MHz, logic excluded (power) | 10 uW | 7.06 | | | | | met, stretch 5 uW missed |
-| energy per read (power) | | 7.06 pJ | | | | | |
-| standby current with PD high and CLK running, macro only (standby) | 5 uA | | | | 0.375 | | controller share not counted |
+| average power at 1 MHz, logic excluded (power) | 10 uW | 7.31 | | | | | met, stretch 5 uW missed |
+| energy per read (power) | | 7.31 pJ | | | | | |
+| standby current with PD high and CLK running, macro only (standby) | 5 uA | | | | 0.374 | | controller share not counted |
 | model against transistors | 10% | | | | | | not built yet |
 | controller logic bench and reset test (logic) | 0 | 0, 0 | | | | | met |
 | controller flow | | | | | | | not built yet |
@@ -42,39 +42,39 @@ The macro's own rows, from the plan's budgets, on the same run:
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | cell current, vgs = vds = VDD (taps) | | 15.9 uA | 12.96 uA | 7.97 uA | 16.8 uA | 16.8 uA |
-| bitline capacitance, cell current over slope (taps) | | 33.2 fF | 31.7 fF | 35.3 fF | 33.0 fF | 30.4 fF |
-| '0' bitline slope (taps) | 0.2 to 0.6 mV/ps | 0.479 | 0.408 | 0.226 | 0.509 | 0.552 |
-| swing at SAE at tap 0 (taps) | 200 mV | 74.4 | 98.5 | 88.6 | 84.4 | 79.5 |
-| replica lift above the supply at tap 0 (taps) | 500 mV | 140 | 108 | 134 | 174 | 86 |
-| swing added per tap over taps 0 to 4, least to largest (taps) | 225 to 325 mV | 242 to 314 | 276 to 350 | 267 to 316 | 169 to 237 | 245 to 318 |
-| t_post, replica trip to SAE (taps) | 200 ps at ss_cold | 300 | 485 | 621 | 172 | 357 |
-| sense latch offset sigma, 16 latches, worst of 8 samples (sense) | 10 mV | | 8.88 | 11.37 | | |
-| sense latch resolve time at 120 mV, nominal (worst of 8 samples) (sense) | 800 ps | 382 | 587 (673) | 584 | 304 | 532 |
-| DONE after the last SR latch, latches at 90 mV or more, nominal (worst of 8 samples) (sense) | > 0 ps | 199 | 223 (170) | 308 (248) | 194 | 211 |
-| '1' droop during the decision, nominal (worst of 8 samples) (sense) | 80 mV | 58 | 78 (82.0) | 70 (73.2) | 33 | 64 |
+| bitline capacitance, cell current over slope (taps) | | 34.2 fF | 32.3 fF | 36.3 fF | 34.8 fF | 30.8 fF |
+| '0' bitline slope (taps) | 0.2 to 0.6 mV/ps | 0.464 | 0.401 | 0.220 | 0.482 | 0.544 |
+| swing at SAE at tap 0 (taps) | 200 mV | 147.5 | 168.1 | 164.3 | 139.0 | 150.7 |
+| replica lift above the supply at tap 0 (taps) | 500 mV | 92 | 68 | 83 | 119 | 60 |
+| swing added per tap over taps 0 to 4, least to largest (taps) | 225 to 325 mV | 276 to 295 | 257 to 314 | 263 to 270 | 226 to 251 | 261 to 287 |
+| t_post, replica trip to SAE (taps) | 200 ps at ss_cold | 307 | 480 | 585 | 141 | 338 |
+| sense latch offset sigma, 16 latches, worst of 8 samples (sense) | 10 mV | | 8.28 | 8.70 | | |
+| sense latch resolve time at 120 mV, nominal (worst of 8 samples) (sense) | 800 ps | 441 | 655 (721) | 678 | 325 | 592 (665) |
+| DONE after the last SR latch, latches at 90 mV or more, nominal (worst of 8 samples) (sense) | > 0 ps | 172 | 222 (143) | 297 (234) | 186 | 182 |
+| '1' droop during the decision, nominal (worst of 8 samples) (sense) | 80 mV | 50 | 67 (69.2) | 57 (60.7) | 27 | 52 |
 | words misread with the tap calibrated at the other temperature end (crosstemp) | 0 | | 0 (tap from 125 C) | 0 (tap from -40 C) | | |
-| bitline distance with that tap (crosstemp) | 120 mV | | 204.0 | 212.7 | | |
+| bitline distance with that tap (crosstemp) | 120 mV | | 216.8 | 218.3 | | |
 
-The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 1.004, 0.927, 0.909 and 0.937, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 74, 358, 600, 908, 1222, 1368, 1481 and 1595 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does.
+The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.972, 0.925, 0.900 and 0.927, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 148, 427, 703, 998, 1283, 1413, 1545 and 1655 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does. Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
 
-Energy per read at tt, 1.8 V, reading words 0 to 31 in order at 1 MHz, split by giving each part its own supply branch in the power bench. "Before" is the first cut's replica on the schematic core with estimated wire loads (`signoff sim signoff/sevrow.toml power --corner tt --samples 0` on the first cut's netlists with the split supplies added, 2026-12-25); "after" is the clean-clone CI run.
+Energy per read at tt, 1.8 V, reading words 0 to 31 in order at 1 MHz, split by giving each part its own supply branch in the power bench. "First cut" is the first cut's binary replica on the schematic core with estimated wire loads (`signoff sim signoff/sevrow.toml power --corner tt --samples 0` on the first cut's netlists with the split supplies added, 2026-12-25). "Drawn core" is the binary replica rebuilt for the drawn core at commit e15558a (clean-clone CI run of that commit, the same day). "Now" is the run named above, with the thermometer taps and the neutralised sense latch.
 
-| Part | Before, pJ | After, pJ |
-|---|---|---|
-| word lines and row decoder | 0.63 | 0.57 |
-| source lines, from the source-line drivers | 0.21 | 0.60 |
-| replica word line, replica column and its trip | 1.87 | 1.60 |
-| SAE driver, dummy latch and PCHB driver | 0.82 | 0.88 |
-| bitlines, from the precharge columns | 0.47 | 0.61 |
-| sense latches and DOUT drivers | 1.98 | 1.95 |
-| the rest: clock gate, read-timer logic, address latches | 0.83 | 0.85 |
-| total | 6.81 | 7.06 |
+| Part | First cut, pJ | Drawn core, pJ | Now, pJ |
+|---|---|---|---|
+| word lines and row decoder | 0.63 | 0.57 | 0.58 |
+| source lines, from the source-line drivers | 0.21 | 0.60 | 0.60 |
+| replica word line, replica column and its trip | 1.87 | 1.60 | 1.75 |
+| SAE driver, dummy latch and PCHB driver | 0.82 | 0.88 | 0.85 |
+| bitlines, from the precharge columns | 0.47 | 0.61 | 0.70 |
+| sense latches and DOUT drivers | 1.98 | 1.95 | 1.98 |
+| the rest: clock gate, read-timer logic, address latches | 0.83 | 0.85 | 0.84 |
+| total | 6.81 | 7.06 | 7.31 |
 
-The source lines and bitlines cost more on the drawn core because its wiring is measured, not estimated: the four source-line tracks run the height of the array beside every column pair. The replica costs 0.27 pJ less than the first cut's.
+The source lines and bitlines cost more on the drawn core because its wiring is measured, not estimated, and the four source-line tracks run the height of the array beside every column pair. The thermometer taps raised the tap-0 swing and the steps, so the macro reads at a larger swing than with the binary taps, and the replica and bitlines draw 0.24 pJ more per read. That is the price of the tap steps meeting their budget at every corner (failure notes). The replica still costs 0.12 pJ less than the first cut's.
 
 The core, drawn by sevrow/layout.py for tables/cos32.hex (doc/rom_core.png), measures 28.89 by 81.56 um, 2356 um², against 3885 um² for the plain 32-row array of the same cell drawn by the same script (`make layout`), one transistor per bit with the same paired columns. `signoff run signoff/rom_core.toml` passes DRC in KLayout and Magic, LVS and its row (bitline wiring capacitance within 2% from column to column: 0.555%, 792.5 fF in all). Drawn for tests/cases/walking.hex and tests/cases/zeros.hex outside CI on 2026-12-25, it passed again, at 774.1 fF and 0.40%, and 759.1 fF and 0.40%.
 
-A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit c7b0123 (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.43 ns and the weakest bitline sat 231.9 mV from VREF at SAE. The run took 6.9 CPU minutes.
+A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit 908a9bf (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.74 ns and the weakest bitline sat 228.1 mV from VREF at SAE. The run took 9.8 CPU minutes.
 
 Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings`, outside CI).
 
@@ -131,18 +131,20 @@ On a fresh clone two commands are needed:
 CPU
 ---
 
-`make check` on a clean clone (`.ci/run` of 2026-12-25, commit e15558a, with the drawn core and both planted faults) took 22 minutes 20 seconds of wall time and 149.7 CPU minutes (8901 s user, 80 s system, from `/usr/bin/time -v`) on 8 cores. On a 2-core machine that is about 75 minutes. Each ngspice run is one thread; the minutes of each bench below are the sums of its runs' wall times, taken from the times of their files in that run while 8 runs shared 8 cores, and add up to 148 minutes:
+`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit 908a9bf, with the drawn core and both planted faults) took 37 minutes of wall time and 243 CPU minutes (14585 s user and 100 s system, from `/usr/bin/time -v`) on 8 cores. That is above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and it stands in `signoff/pending`. The same check at commit e15558a took 149.7 CPU minutes earlier that day. The machine's speed moved in between: one read at tt of the e15558a netlists took 6.2 minutes in the morning's run and 8.1 CPU minutes in the afternoon. Run side by side in the afternoon, the reads at tt of e15558a and 908a9bf took 484 s and 526 s, so the thermometer taps and the neutralised sense latch cost about 9%, and the rest of the rise came from the machine.
+
+Each ngspice run is one thread. The minutes of each bench below are the sums of its runs' wall times in the 908a9bf run, taken from the times of their files while 8 runs shared 8 cores, and add up to 243 minutes:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 116.9 (about 6 each) |
-| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 9.9 |
-| crosstemp (calibration at one end, fixed-tap read at the other) | 2 | 6.4 |
-| power, tt | 1 | 6.2 |
-| modes, tt | 1 | 3.1 |
-| taps (5 corners) | 5 | 3.0 |
-| standby, ff_hot | 1 | 1.3 |
-| tapratio | 1 | 1.1 |
+| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 195.5 (8 to 11 each) |
+| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 13.7 |
+| power, tt | 1 | 9.7 |
+| crosstemp (calibration at one end, fixed-tap read at the other) | 4 | 9.6 |
+| modes, tt | 1 | 5.2 |
+| taps (5 corners) | 5 | 5.1 |
+| tapratio | 2 | 2.0 |
+| standby, ff_hot | 1 | 1.9 |
 | logic | 1 | under 0.1 |
 
-rom_core.toml's DRC, extraction, LVS and core bench, the planted faults and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and the one that was tried and dropped are in doc/failures.rst.
+rom_core.toml's DRC, extraction, LVS and core bench, the planted faults and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and those that were tried and dropped are in doc/failures.rst.
