@@ -112,7 +112,7 @@ xc5 rbl b5 rbl rbl sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40
 xc6 rbl b6 rbl rbl sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc7 rbl b7 rbl rbl sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * a capacitor's gate is grounded by its nfet when selected and shorted to rbl otherwise
-* nfets of about 1 um per 5 um of capacitor, as for the mim taps per fF
+* nfets of about 1 um per 5 um of capacitor
 xms1 b1 th1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 b2 th2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms3 b3 th3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
