@@ -131,7 +131,7 @@ On a fresh clone two commands are needed:
 CPU
 ---
 
-`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit 908a9bf, with the drawn core and both planted faults) took 37 minutes of wall time and 243 CPU minutes (14585 s user and 100 s system, from `/usr/bin/time -v`) on 8 cores. That is above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and it stands in `signoff/pending`. The same check at commit e15558a took 149.7 CPU minutes earlier that day. The machine's speed moved in between: one read at tt of the e15558a netlists took 6.2 minutes in the morning's run and 8.1 CPU minutes in the afternoon. Run side by side in the afternoon, the reads at tt of e15558a and 908a9bf took 484 s and 526 s, so the thermometer taps and the neutralised sense latch cost about 9%, and the rest of the rise came from the machine.
+`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit 908a9bf, with the drawn core and both planted faults) took 37 minutes of wall time and 243 CPU minutes (14585 s user and 100 s system, from `/usr/bin/time -v`) on 8 cores. A second clean-clone run at commit bada32e, whose figures agreed with it to the last digit, took 33 minutes and 220 CPU minutes (13108 s user and 99 s system). Both are above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and the case stands in `signoff/pending`. The same check at commit e15558a took 149.7 CPU minutes earlier that day. The machine's speed moved in between: one read at tt of the e15558a netlists took 6.2 minutes in the morning's run and 8.1 CPU minutes in the afternoon. Run side by side in the afternoon, the reads at tt of e15558a and 908a9bf took 484 s and 526 s, so the thermometer taps and the neutralised sense latch cost about 9%, and the rest of the rise came from the machine.
 
 Each ngspice run is one thread. The minutes of each bench below are the sums of its runs' wall times in the 908a9bf run, taken from the times of their files while 8 runs shared 8 cores, and add up to 243 minutes:
 
