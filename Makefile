@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORDS ?= tables/cos32.hex
 CONFIG := signoff/sevrow.toml
-BENCHES := read power standby modes taps sense crosstemp logic
+BENCHES := read power standby modes taps tapratio sense crosstemp logic
 CROSSINGS := fs_cold fs_hot ff_cold ff_hot_low ss_cold_cap_low ff_hot_cap_high
 
 .PHONY: rom rtl test check typical corners crossings layout model datasheet clean
