@@ -204,3 +204,9 @@ Solver settings tried against the slower afternoon machine
 ----------------------------------------------------------
 
 The clean-clone CI run at commit 908a9bf took 243 CPU minutes against 149.7 in the morning, most of it from a slower machine (README, CPU). Three settings were tried on the read bench at tt, side by side with an unchanged deck (2026-12-25). ``vntol=1e-5 abstol=1e-11`` took 579 s against 576 s, and a print step of 0.2 ns in place of 0.05 ns took 574 s, so neither saved anything. ``reltol=2e-3`` took 477 s, 17% less, but moved min_mv by 0.59 mV, access_ns by 3.3 ps and swing_mv by 2.07 mV, past the 1 mV bound, so the deck keeps the default tolerance.
+
+Thermometer taps at the crossings
+---------------------------------
+
+The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. Tap 0 is mostly the swing the bitline gains during t_post, and the MIM kick-cancelling capacitor takes off less of it when the kit's capacitances are low, while the n-well of the gate capacitors adds a fixed load to the replica. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225: the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time, and the cause has not been found. No fix was tried, and the three cases are listed in signoff/pending.
+
