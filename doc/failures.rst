@@ -208,5 +208,5 @@ The clean-clone CI run at commit 908a9bf took 243 CPU minutes against 149.7 in t
 Thermometer taps at the crossings
 ---------------------------------
 
-The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. Tap 0 is mostly the swing the bitline gains during t_post, and the MIM kick-cancelling capacitor takes off less of it when the kit's capacitances are low, while the n-well of the gate capacitors adds a fixed load to the replica. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225: the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time, and the cause has not been found. No fix was tried, and the three cases are listed in signoff/pending.
+The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. The bitline gains about 197 mV during t_post alone there (480 ps at 0.41 mV/ps), and the kick-cancelling capacitor that offsets it is a MIM one, which the kit makes smaller when its capacitances are low. That is the likely cause, but no separate run has checked it. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225: the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time, and the cause has not been found. No fix was tried, and the three cases are listed in signoff/pending.
 
