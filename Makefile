@@ -3,10 +3,13 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORDS ?= tables/cos32.hex
 CONFIG := signoff/sevrow.toml
-BENCHES := read power standby modes taps tapratio sense crosstemp logic
+BENCHES := read power standby modes taps tapratio sense crosstemp logic flow
 CROSSINGS := fs_cold fs_hot ff_cold ff_hot_low ss_cold_cap_low ff_hot_cap_high
+FLOW_SOURCES := rtl/sevrow_ctrl.sv flow/config.mk flow/constraint.sdc flow/final.tcl flow/timing.tcl flow/run_flow.py sevrow/gates.py
+# the controller's pins in the order of the benches' instances
+CTRL_PINS := clk rst_n pd $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,dout$(bit)) cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault VDD VSS
 
-.PHONY: rom rtl test check typical corners crossings layout model datasheet clean
+.PHONY: rom rtl flow test check typical corners crossings layout model datasheet clean
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -32,11 +35,18 @@ build/rtl/sevrow_ctrl.vvp: rtl/sevrow_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sevrow_ctrl.sv
 
+# routed controller: netlist, its hd cell subcircuit and the co-simulation delays
+flow: build/flow/sevrow_ctrl.spice
+
+build/flow/sevrow_ctrl.spice: $(VENV)/done $(FLOW_SOURCES)
+	$(PY) flow/run_flow.py build/flow
+	$(PY) -m sevrow.gates build/flow/sevrow_ctrl_cells.v $@ --pins "$(CTRL_PINS)"
+
 test: $(VENV)/done
 	$(PY) -m pytest -q tests
 
 # tests, then every sign-off configuration; only SIGNOFF PASS is signed off
-check: rom rtl test
+check: rom rtl flow test
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	for config in signoff/*.toml; do \
@@ -44,16 +54,16 @@ check: rom rtl test
 	  signoff run $$config || exit 1; \
 	done
 
-typical: rom rtl
+typical: rom rtl flow
 	signoff sim --samples 0 --corner tt $(CONFIG) $(BENCHES)
 
-corners: rom rtl
+corners: rom rtl flow
 	signoff run $(CONFIG)
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges,
 # and a read with mismatch at ff_hot; logs and tables in build/crossings
 # Every run goes ahead after a missed row, and the target fails at the end if any run missed or failed.
-crossings: rom rtl
+crossings: rom rtl flow
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml taps sense --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \

@@ -1,14 +1,11 @@
 sevrow standby bench: calibration, one read, then power-down with the clock left running
 
 .include $ROOT/spice/sevrow.spice
-.include $ROOT/benches/ctrl_cosim.inc
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+.include $ROOT/build/flow/sevrow_ctrl.spice
 
-* supplies: macro, controller, bench drivers and loads
-* The controller is co-simulated on vddl and has no transistors here, so idd_ua is the macro alone.
-* Its leakage share of the standby limit is not in this figure until its gate netlist replaces it.
+* supplies: macro with its controller, bench drivers and loads
+* The controller is the routed netlist as the kit's hd cells (make flow), so idd_ua counts its leakage.
 vdd vdd 0 pwl(0 0 50n {vdd})
-vddl vddl 0 pwl(0 0 50n {vdd})
 vddb vddb 0 pwl(0 0 50n {vdd})
 
 * vref 250 mV below the supply, through 500 ohm with 200 fF
@@ -44,9 +41,9 @@ xba4 as4 0 0 vddb vddb a4 sky130_fd_sc_hd__buf_2
 xdut clk rst_n pd a0 a1 a2 a3 a4 cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 vref
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
 
-* controller on its own supply
+* controller on the macro's supply
 xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault vddl 0 ctrl_cosim
++ cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault vdd 0 sevrow_ctrl
 
 * dout loads: one inv_1 and 10 fF of wire each
 xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1

@@ -110,7 +110,7 @@ Blocks
 | sae_delay | spice/sae_delay.spice | replica word line at full driver size on four array cells, replica column with its own precharge and keepers, kick-cancelling charge, seven pfet gate-capacitor taps behind a thermometer decoder of TAP[2:0], comparator against VREF with a tail of array cells, SAE latch and driver, dummy latch |
 | done_latch | spice/done_latch.spice | dummy latch that raises DONE after the sense latches have resolved |
 | read_timer | spice/read_timer.spice | clock gate, run latch set by a CLK rise and cleared by DONE, PD or reset; PCHB, WLEN, arm |
-| sevrow_ctrl | rtl/sevrow_ctrl.sv | calibration state machine, launched on the falling clock edge |
+| sevrow_ctrl | rtl/sevrow_ctrl.sv, flow/ | calibration state machine, launched on the falling clock edge; placed and routed by the stock OpenROAD flow on sky130hd |
 
 The top netlist spice/sevrow.spice wires the blocks in sevrow_parts, which gives each part its own supply pin for the power bench, and sevrow ties those pins to VDD. Estimated wire loads are named capacitors in each block; rom_core has none, since its wiring comes from the extraction.
 
@@ -119,14 +119,14 @@ The core (doc/rom_core.png) pairs mirrored columns around one set of four source
 Set-up and checks
 -----------------
 
-The project needs ngspice, Icarus Verilog, Magic, KLayout and the kit under PDK_ROOT, and `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD and OpenSTA, the OpenROAD flow scripts under FLOW_HOME, the kit under PDK_ROOT, and `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 On a fresh clone two commands are needed:
 
     make rom
     make check
 
-`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make check` runs the tests, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` and `make datasheet` are not built yet and say so.
+`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make flow` takes the controller through the stock OpenROAD flow into build/flow/ (flow/run_flow.py, with flow/config.mk and flow/constraint.sdc), and writes from the routed netlist the hd cell subcircuit that the standby bench simulates (sevrow/gates.py) and the co-simulation delays of the other benches (build/flow/ctrl_delays.inc). `make check` runs the tests, builds the controller's netlist, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` and `make datasheet` are not built yet and say so.
 
 CPU
 ---
