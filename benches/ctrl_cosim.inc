@@ -1,7 +1,8 @@
 * sevrow_ctrl in co-simulation, with kit output drivers
 * Each deck defines the d_cosim model ctrl_vvp, because its sim_args must give the absolute path
 * of the compiled .vvp. The model line also carries the delay, for example
-* .model ctrl_vvp d_cosim simulation="ivlng" delay=200p sim_args=["/path/to/sevrow_ctrl.vvp"]
+* .model ctrl_vvp d_cosim simulation="ivlng" delay={ctrl_output_delay} sim_args=["/path/to/sevrow_ctrl.vvp"]
+* The delays come from build/flow/ctrl_delays.inc (make flow), which the deck includes first.
 * d_cosim sets every Verilog input to 0 before the first process runs, so a reset that is low
 * from time 0 raises no edge. Hold rst_n low across at least one falling edge of clk.
 
@@ -10,14 +11,15 @@
 + vddl vss
 
 * input bridges
-* The bridge delays and edges stand in for the synthesised logic's input and clock-to-output
-* times until the flow gives them.
+* Every input bridge takes the routed netlist's clock-tree delay, and d_cosim the time from a
+* register's clock pin to an output buffer, both for the corner that the deck's supply picks.
 ain [%vd(clk vss) %vd(rst_n vss) %vd(pd vss)
 + %vd(dout15 vss) %vd(dout14 vss) %vd(dout13 vss) %vd(dout12 vss) %vd(dout11 vss) %vd(dout10 vss)
 + %vd(dout9 vss) %vd(dout8 vss) %vd(dout7 vss) %vd(dout6 vss) %vd(dout5 vss) %vd(dout4 vss)
 + %vd(dout3 vss) %vd(dout2 vss) %vd(dout1 vss) %vd(dout0 vss)]
 + [dclk drst_n dpd dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] ctrl_in
-.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={ctrl_tree_delay}
++ fall_delay={ctrl_tree_delay}
 
 * controller
 * A vector port takes its most significant bit first.
@@ -32,6 +34,7 @@ aout [dcal dca4 dca3 dca2 dca1 dca0 dtap2 dtap1 dtap0 dready dfault]
 + t_rise=100p t_fall=100p
 
 * output drivers
+* These stand for the netlist's output buffers.
 xcal acal vss vss vddl vddl cal sky130_fd_sc_hd__buf_2
 xca0 aca0 vss vss vddl vddl ca0 sky130_fd_sc_hd__buf_2
 xca1 aca1 vss vss vddl vddl ca1 sky130_fd_sc_hd__buf_2

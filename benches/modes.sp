@@ -1,8 +1,9 @@
 sevrow mode bench: reset with PD high, PD inside calibration and between reads, clock running
 
 .include $ROOT/spice/sevrow.spice
+.include $ROOT/build/flow/ctrl_delays.inc
 .include $ROOT/benches/ctrl_cosim.inc
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay={ctrl_output_delay}
 
 * supplies: macro, controller, bench drivers and loads
 vdd vdd 0 pwl(0 0 50n {vdd})

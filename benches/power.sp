@@ -1,8 +1,9 @@
 sevrow power bench: calibration at 20 MHz, then words 0 to 31 in order at 1 MHz
 
 .include $ROOT/spice/sevrow.spice
+.include $ROOT/build/flow/ctrl_delays.inc
 .include $ROOT/benches/ctrl_cosim.inc
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay={ctrl_output_delay}
 
 * supplies: the macro's parts, controller, bench drivers and loads
 vdd vdd 0 pwl(0 0 50n {vdd})

@@ -1,8 +1,9 @@
 sevrow read bench: calibration, words 0 to 31 at 20 MHz, power-down with the clock stopped, one read after wake-up
 
 .include $ROOT/spice/sevrow.spice
+.include $ROOT/build/flow/ctrl_delays.inc
 .include $ROOT/benches/ctrl_cosim.inc
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay=200p
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay={ctrl_output_delay}
 
 * supplies: macro, controller, bench drivers and loads
 vdd vdd 0 pwl(0 0 50n {vdd})
