@@ -3,7 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORDS ?= tables/cos32.hex
 CONFIG := signoff/sevrow.toml
-BENCHES := read power standby modes taps tapratio sense crosstemp logic
+BENCHES := read power standby modes taps tapratio sense crosstemp model logic
+MODEL_CORNERS := tt ss_cold ss_hot
 CROSSINGS := fs_cold fs_hot ff_cold ff_hot_low ss_cold_cap_low ff_hot_cap_high
 
 .PHONY: rom rtl test check typical corners crossings layout model datasheet clean
@@ -62,7 +63,15 @@ crossings: rom rtl
 	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch || status=1; \
 	exit $$status
 
-model datasheet:
+# the model bench at each corner, one after another, then the error probability against tap and supply
+# and the spread of the calibrated tap; build/model/error_probability.png for the datasheet
+model: rom
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
+	$(PY) -m sevrow.model report $(addprefix build/model/,$(MODEL_CORNERS)) --plot build/model/error_probability.png
+
+datasheet:
 	@echo "make $@: not built yet" >&2
 	@exit 1
 

@@ -382,6 +382,138 @@ def modes_figures(record, words):
     }
 
 
+# block runs of the model bench
+
+# a '0' bitline's slope and kick are fitted between these drops below the supply, which the calibrated taps' swing
+# spans at every corner
+FIT_UPPER = 0.25
+FIT_LOWER = 0.75
+MODEL_READ_COLUMNS = ["vdd", "vref", "clk", "rst_n", *ADDRESS, "sae", *DOUT, *BITLINES]
+
+
+def crossing_between(time, values, level, direction, start, stop, what):
+    for t, sense in crossings(time, values, level):
+        if start < t < stop and sense == direction:
+            return t
+    edge = "rise" if direction > 0 else "fall"
+    raise MeasureError(f"{what}: no {edge} through {level:.4g} V between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+
+
+def windows(record, name, count):
+    """(start, stop) of each read window, from one rise of name at half supply to the next or to the end."""
+    starts = rises(record, name)
+    if len(starts) != count:
+        raise MeasureError(f"{name} rises {len(starts)} times, expected {count}")
+    return list(zip(starts, [*starts[1:], float(record.time[-1])]))
+
+
+def spread(values, what):
+    """Mean and sample sigma."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: needs two or more finite values")
+    return float(values.mean()), float(values.std(ddof=1))
+
+
+def bitline_parameters(record, zeros, word_line):
+    """Cell current, C_BL, kick and word-line delay from '0' bitlines falling with the word line held on.
+
+    zeros lists the '0' bitlines of each read window, whose start is the rise of wlen. C_BL is the cell current
+    over the secant slope between FIT_UPPER and FIT_LOWER below the supply. The secant, extended back to the
+    supply, leaves it later than the word line's 50% rise, and the cell current times that delay is the kick.
+    """
+    record.require(["vdd", "wlen", "icell", word_line, *(BITLINES[b] for read in zeros for b in read)])
+    cell = float(record["icell"][-1])
+    if cell <= 0:
+        raise MeasureError(f"cell current {cell:g} A is not positive")
+
+    delays, slopes, kicks = [], [], []
+    for (start, stop), read in zip(windows(record, "wlen", len(zeros)), zeros):
+        supply = value_at(record.time, record["vdd"], start)
+        rise = crossing_between(record.time, record[word_line], supply / 2, 1, start, stop, word_line)
+        delays.append(rise - start)
+        for b in read:
+            line = record[BITLINES[b]]
+            upper = crossing_between(record.time, line, supply - FIT_UPPER, -1, start, stop, BITLINES[b])
+            lower = crossing_between(record.time, line, supply - FIT_LOWER, -1, start, stop, BITLINES[b])
+            slope = (FIT_LOWER - FIT_UPPER) / (lower - upper)
+            slopes.append(slope)
+            kicks.append(upper - FIT_UPPER / slope - rise)
+    if not slopes:
+        raise MeasureError("no '0' bitline to fit")
+
+    return {
+        "cell_current": cell,
+        "bitline_capacitance": cell / float(np.mean(slopes)),
+        "kick": cell * float(np.mean(kicks)),
+        "word_line_delay": float(np.mean(delays)),
+    }
+
+
+def replica_delays(record, taps):
+    """Per read window: wlen rise to the replica bitline crossing vref, and that crossing to sae's rise."""
+    record.require(["vdd", "vref", "wlen", "rbl", "sae"])
+    drop = record["rbl"] - record["vref"]
+    trips, posts = [], []
+    for start, stop in windows(record, "wlen", taps):
+        supply = value_at(record.time, record["vdd"], start)
+        trip = crossing_between(record.time, drop, 0.0, -1, start, stop, "replica bitline against vref")
+        enable = crossing_between(record.time, record["sae"], supply / 2, 1, start, stop, "sae")
+        trips.append(trip - start)
+        posts.append(enable - trip)
+    return trips, posts
+
+
+def latch_offsets(record, count):
+    """Each latch's trip point in bitline minus vref, halfway between the highest input read '0' and the lowest read '1'.
+
+    The input is taken at each sae rise, and the decision just before the next one (or at the record's end).
+    """
+    record.require(["vdd", "vref", "sae", *BITLINES[:count], *DOUT[:count]])
+    enables = rises(record, "sae")
+    if len(enables) < 2:
+        raise MeasureError(f"sae rises {len(enables)} times, needs two or more")
+    end = float(record.time[-1])
+    if end - enables[-1] < DATA_LEAD:
+        raise MeasureError("the record ends before the last decision settles")
+    samples = [t - DATA_LEAD for t in enables[1:]] + [end]
+
+    offsets = []
+    for b in range(count):
+        inputs = [value_at(record.time, record[BITLINES[b]], t) - value_at(record.time, record["vref"], t)
+                  for t in enables]
+        ones = [logic_at(record, DOUT[b], t) for t in samples]
+        order = np.argsort(inputs)
+        inputs = [inputs[i] for i in order]
+        ones = [ones[i] for i in order]
+        steps = sum(1 for i in range(len(ones) - 1) if ones[i] != ones[i + 1])
+        if ones[0] or not ones[-1] or steps != 1:
+            pattern = "".join("1" if one else "0" for one in ones)
+            raise MeasureError(f"latch {b}: decisions {pattern} over rising inputs are not one step from '0' to '1'")
+        first = ones.index(True)
+        offsets.append((inputs[first - 1] + inputs[first]) / 2)
+    return offsets
+
+
+def zero_differentials(record, words):
+    """Words misread, and vref less each '0' bitline at sae's rise as (address, bit, volts), over every read after reset."""
+    record.require(MODEL_READ_COLUMNS)
+    counted = reads(record, reset_release(record))
+    if not counted:
+        raise MeasureError("no read after reset")
+    errors = 0
+    result = []
+    for read in counted:
+        word = words[read.address]
+        errors += data_at(record, read.sample) != word
+        enable, _ = sense_window(record, read)
+        reference = value_at(record.time, record["vref"], enable)
+        for b in range(WIDTH):
+            if not word >> b & 1:
+                result.append((read.address, b, reference - value_at(record.time, record[BITLINES[b]], enable)))
+    return errors, result
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
