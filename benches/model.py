@@ -21,6 +21,8 @@ BENCHES = ROOT / "benches"
 # the tap that calibration keeps at every corner (read bench: first pass at tap 1)
 TAP = 2
 CHECK_WORDS = (30, 31)
+# signoff's header carries the kit's mismatch only for a row with samples, and model_agreement has none, so the
+# mismatch runs switch it on in their own copy of the header, with this seed
 MISMATCH_SEED = 1
 CELLS = 256
 LATCHES = 16
