@@ -138,6 +138,15 @@ def test_calibrated_tap_spread_from_the_offsets():
     assert np.array_equal(taps, model.calibrated_taps(c, 1.8, draws, seed=7))
 
 
+@pytest.mark.parametrize("mean, expected", [(-0.05, 3), (0.05, 2)])
+def test_calibrated_tap_follows_the_offset_sign(mean, expected):
+    # tap 1 leaves 30 mV: a latch tripping 50 mV below vref reads the '0's there as '1's, one 50 mV above does not
+    trips = list(check_row(1)["trip_delay"])
+    trips[1] = (0.25 + 0.03 + 0.1) / 0.5e9 - 0.1 * NS
+    c = corner(trip_delay=tuple(trips), kick=2e-15, offset_mean=mean)
+    assert np.all(model.calibrated_taps(c, 1.8, 20, seed=1) == expected)
+
+
 def test_calibrated_tap_reads_the_check_words_from_the_table():
     # without a '0' in words 30 and 31 every tap passes, however short
     c = corner([ONES] * 32, **check_row(2))

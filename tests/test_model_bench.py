@@ -71,16 +71,16 @@ def bitline_record(starts=(20 * NS, 40 * NS), cell=CELL, slopes=None):
 
 def test_bitline_parameters_known_answer():
     result = measure.bitline_parameters(bitline_record(), [[0, 2], [1, 3]], "wl15")
-    assert result["cell_current"] == pytest.approx(CELL)
-    assert result["bitline_capacitance"] == pytest.approx(CELL / SLOPE, rel=1e-3)
-    assert result["kick"] == pytest.approx(CELL * KICK_DELAY, rel=1e-3)
+    assert result["cell_current"] == pytest.approx(CELL, abs=0)
+    assert result["bitline_capacitance"] == pytest.approx(CELL / SLOPE, rel=1e-3, abs=0)
+    assert result["kick"] == pytest.approx(CELL * KICK_DELAY, rel=1e-3, abs=0)
     assert result["word_line_delay"] == pytest.approx(WORD_LINE, abs=2 * PS)
 
 
 def test_bitline_capacitance_is_the_mean_slope():
     result = measure.bitline_parameters(bitline_record(slopes={0: 0.3e9}), [[0, 2], [1, 3]], "wl15")
     slope = (0.3e9 + 3 * SLOPE) / 4
-    assert result["bitline_capacitance"] == pytest.approx(CELL / slope, rel=1e-3)
+    assert result["bitline_capacitance"] == pytest.approx(CELL / slope, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("zeros, message", [
