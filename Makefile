@@ -62,9 +62,13 @@ crossings: rom rtl
 	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch || status=1; \
 	exit $$status
 
-model datasheet:
+model:
 	@echo "make $@: not built yet" >&2
 	@exit 1
+
+# from the runs that make check and make model leave in build/signoff and build/model
+datasheet: $(VENV)/done
+	$(PY) -m sevrow.datasheet
 
 clean:
 	rm -rf build
