@@ -81,9 +81,9 @@ model: rom
 	done
 	$(PY) -m sevrow.model report $(addprefix build/model/,$(MODEL_CORNERS)) --plot build/model/error_probability.png
 
-datasheet:
-	@echo "make $@: not built yet" >&2
-	@exit 1
+# from the runs that make check and make model leave in build/signoff and build/model
+datasheet: $(VENV)/done
+	$(PY) -m sevrow.datasheet
 
 clean:
 	rm -rf build
