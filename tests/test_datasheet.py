@@ -7,26 +7,28 @@ import numpy as np
 import pytest
 
 from sevrow import datasheet
+from sevrow import model as read_model
 from sevrow.datasheet import DatasheetError, Document, Line, Model, Run, Sources, load_config, read_values
 
-# The field names of model.json as the model bench writes it. They are kept here alone, so that they can be
-# brought in line with sevrow/model.py in one place.
-MODEL_FIELDS = {
-    "corner": "tt",
-    "process": "tt",
-    "temp": 27.0,
-    "supplies": {
-        "1.62": {"i_cell_ua": 12.0, "i_cell_sigma_ua": 0.6, "c_bl_ff": 34.0, "q_kick_fc": 6.0,
-                 "t_trip_ns": [1.0, 1.6, 2.2, 2.8, 3.4, 3.8, 4.2, 4.6], "t_post_ps": 350.0,
-                 "offset_sigma_mv": 8.5, "noise_sigma_mv": 1.2},
-        "1.8": {"i_cell_ua": 15.9, "i_cell_sigma_ua": 0.8, "c_bl_ff": 34.2, "q_kick_fc": 6.5,
-                "t_trip_ns": [0.8, 1.3, 1.9, 2.4, 2.9, 3.2, 3.5, 3.8], "t_post_ps": 307.0,
-                "offset_sigma_mv": 8.0, "noise_sigma_mv": 1.1},
-        "1.98": {"i_cell_ua": 19.0, "i_cell_sigma_ua": 0.9, "c_bl_ff": 34.4, "q_kick_fc": 7.0,
-                 "t_trip_ns": [0.7, 1.1, 1.6, 2.0, 2.5, 2.8, 3.1, 3.3], "t_post_ps": 280.0,
-                 "offset_sigma_mv": 7.8, "noise_sigma_mv": 1.0},
-    },
-}
+
+def model_fixture(name):
+    """A corner of round figures near those of tt, for model.json files written by the model's own save."""
+    figures = {
+        "cell_current": 15.9e-6,
+        "cell_sigma": 0.0085,
+        "bitline_capacitance": 35e-15,
+        "kick": 6e-15,
+        "word_line_delay": 0.29e-9,
+        "trip_delay": tuple(0.6e-9 * (tap + 1) for tap in range(8)),
+        "post_delay": (0.3e-9,) * 8,
+        "offset_mean": 3.5e-3,
+        "offset_sigma": 8e-3,
+        "noise_sigma_estimate": 0.7e-3,
+    }
+    parameters = {vdd: read_model.Parameters(**figures) for vdd in read_model.SUPPLIES}
+    words = tuple(range(30)) + (0xAAAA, 0x5555)
+    return read_model.Corner(name=name, process="tt", temperature=27.0, words=words, parameters=parameters)
+
 
 CONFIG = """
 kind = "models"
@@ -389,7 +391,7 @@ def stub_model(probability=lambda tap: 10.0 ** -tap):
     """Stands in for sevrow.model with answers that the tables can be checked against."""
     def load(path):
         fields = json.loads(Path(path).read_text())
-        return Corner(fields["corner"], tuple(float(vdd) for vdd in fields["supplies"]))
+        return Corner(fields["corner"], tuple(float(entry["vdd"]) for entry in fields["supplies"]))
 
     return types.SimpleNamespace(
         load=load,
@@ -403,7 +405,7 @@ def model_folder(tmp_path, corners=("tt",)):
         place = tmp_path / "model" / name
         (place / "spec" / "model" / name).mkdir(parents=True)
         (place / ".signoff").touch()
-        (place / "spec" / "model" / name / "model.json").write_text(json.dumps({**MODEL_FIELDS, "corner": name}))
+        read_model.save(model_fixture(name), place / "spec" / "model" / name / "model.json")
     return tmp_path / "model"
 
 
@@ -452,7 +454,7 @@ def test_model_of_one_corner_twice_fails(tmp_path):
     folder = model_folder(tmp_path)
     copy = folder / "tt" / "spec" / "model" / "again"
     copy.mkdir()
-    (copy / "model.json").write_text(json.dumps(MODEL_FIELDS))
+    read_model.save(model_fixture("tt"), copy / "model.json")
     with pytest.raises(DatasheetError, match="second model of tt"):
         Model(folder, ["tt"], stub_model())
 
