@@ -43,8 +43,8 @@ First review
    * - R6
      - The standby row counted only the macro, but the controller stays powered and its hd cells leak at 125 C.
      - high
-     - The standby bench is to carry the controller's synthesised netlist as hd cell transistors.
-     - not built yet: the controller is co-simulated in the standby bench and its leakage is missing (pending).
+     - The standby bench carries the controller's routed netlist from the stock OpenROAD flow as the kit's hd cell transistors, on the macro's supply.
+     - standby bench at ff_hot with CLK running (row standby); flow bench (rows flow_violations, flow_slack_slow, flow_slack_fast).
    * - R7
      - SAE followed the replica, so leaving power-down sensed grounded bitlines.
      - high
@@ -58,8 +58,8 @@ First review
    * - R9
      - CA changed on the rising edge that closes the address latch, so reads swapped words.
      - medium
-     - CA, CAL and TAP launch on the falling edge of CLK.
-     - logic bench check that CA, CAL and TAP are stable for 1 ns after each rising edge; read bench at every corner.
+     - CA, CAL and TAP launch on the falling edge of CLK. The co-simulation's bridge and d_cosim delays are the routed controller's clock-tree and clock-to-output times for the corner that the deck's supply picks.
+     - logic bench check that CA, CAL and TAP are stable for 1 ns after each rising edge, on the RTL and on the routed netlist; read bench at every corner.
    * - R10
      - At ss_cold the untracked trip-to-SAE path adds enough swing that tap 0 passes.
      - high
@@ -97,7 +97,7 @@ Second review
      - Calibration runs at start-up only. A tap chosen cold and read hot leaves the weakest bitline short of 120 mV when the tap law moves with temperature.
      - high
      - The tap law must track temperature, so the swing at a given tap at ss_hot stays close to that at ss_cold.
-     - crosstemp bench (calibration at the other temperature end, then all 32 words with that tap), rows crosstemp_errors and crosstemp_differential. Still open: the tap law of the present replica does not track temperature (failure notes).
+     - crosstemp bench (calibration at the other temperature end, then all 32 words with that tap), rows crosstemp_errors and crosstemp_differential, both met. The swing at a tap at ss_hot is still 0.90 to 0.97 of that at ss_cold, under the 0.95 of row tap_ratio_min (pending, failure notes).
    * - S3
      - One dummy latch ends sensing for all sixteen. If it resolves sooner than a slow latch deciding on 90 mV under mismatch, that latch is reset before its SR latch switches and DOUT keeps the previous bit.
      - high
@@ -107,7 +107,7 @@ Second review
      - CLK running during power-down switches the address latches, the read timer and the controller, which costs more than the standby margin at ff_hot.
      - medium
      - CLK is gated by PD at the macro input (read_timer), and the controller is clocked from the gated clock.
-     - standby bench with CLK running at 20 MHz (macro only; the controller's leakage is pending with R6).
+     - standby bench with CLK running at 20 MHz, with the controller's hd cells on the macro's supply.
 
 Review of the first cut
 -----------------------
@@ -132,7 +132,7 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
      - At ff_hot the weakest bitline was 41 mV from VREF at sense-enable and no run put mismatch there.
      - medium
      - The tracking replica's steps at ff_hot.
-     - read bench with 8 mismatch samples at ff_hot in ``make crossings`` (doc/crossings.rst). The model's error probability at ff_hot is not built yet.
+     - read bench with 8 mismatch samples at ff_hot in ``make crossings`` (doc/crossings.rst). ``make model`` runs the model at tt, ss_cold and ss_hot only, so the model's error probability at ff_hot is not computed.
    * - T3
      - A table whose words 30 and 31 are not the check words was encoded, and the macro then raised FAULT at start-up.
      - medium
@@ -166,8 +166,8 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
    * - T9
      - A model without the word line's kick overstates the swing by about 200 mV.
      - medium
-     - q is a parameter of the model, from the block run.
-     - not built yet: the model and its bench (pending).
+     - q is a parameter of the model, from the block run of a '0' bitline, and model and transistors take the differential at SAE's 50% crossing.
+     - model bench, row model_agreement; tests/test_model.py.
    * - T10
      - A replica word line loaded like a full row costs 0.94 pJ per read.
      - low

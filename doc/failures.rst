@@ -210,3 +210,33 @@ Thermometer taps at the crossings
 
 The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. The bitline gains about 197 mV during t_post alone there (480 ps at 0.41 mV/ps), and the kick-cancelling capacitor that offsets it is a MIM one, which the kit makes smaller when its capacitances are low. That is the likely cause, but no separate run has checked it. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225: the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time, and the cause has not been found. No fix was tried, and the three cases are listed in signoff/pending.
 
+
+Gate-oxide kick cancel against the capacitor corners
+----------------------------------------------------
+
+At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200 (crossing runs). The kick-cancelling capacitor is a MIM one, whose capacitance in the kit's model falls by 16% at the low capacitor corner (area and edge terms together), while the extracted bitline does not move. At ss_cold the cancelling charge is about 39 fC, so 16% of it is about 6 fC, or by hand about 48 mV of tap-0 swing over four bitlines of 32 fF, most of the 58 mV seen. An nfet gate capacitor (w = 5.5 um, l = 1 um, gate on the replica bitline, source and drain on the cancelling node) was tried in its place, because thin gate oxide hardly moves between capacitor corners (taps bench at tt and ss_cold, 2026-12-25). Tap 0 rose to 172.3 mV at tt and 234.1 mV at ss_cold, against 147.5 and 168.1 mV with the MIM capacitor. Its channel charge follows VDD less the threshold, which at ss_cold and 1.62 V is about 30% below tt, and it moves with temperature as well. A hand estimate puts the difference between ss_hot and ss_cold at about 70 mV of swing once it is sized to cancel enough at ss_cold, which the swing ratio between -40 and 125 C cannot afford, so no larger size was run. It was not kept, and the crossing case stays listed. The least step at ff_hot_cap_high cannot come from this capacitor, whose charge shifts every tap alike, and its cause is still unknown.
+
+Hold buffers in the controller
+------------------------------
+
+The first constraints gave the controller a clock uncertainty of 0.5 ns for setup and hold alike. The flow's hold repair at the fast corner then added 16 delay cells (dlygate4sd3), which leak in standby. Hold now has an uncertainty of 0.1 ns and setup keeps 0.5 ns. The routed netlist has no delay cells, and the hold slack at the fast corner is 0.148 ns.
+
+A constraint dropped with a warning
+-----------------------------------
+
+An SDC line that named a clock that did not exist raised only OpenSTA's warning STA-0138. The flow went on without that constraint and reported a different slack. flow/run_flow.py now fails on any timer warning in the flow's log and in its own timing sessions.
+
+Netlist bench sampled at the register edge
+------------------------------------------
+
+The self-checking controller bench, run on the routed netlist with the kit's cell models and a unit delay of 1 ns, gave 124 failures. The bench samples the outputs 1 ns after each clock edge, which is exactly when the registers of the netlist switch with that unit delay. A trace of every cycle showed the netlist and the RTL agreeing, and with a unit delay of 0.5 ns the bench reports no failure.
+
+Noise of a balanced latch
+-------------------------
+
+The model bench's first .noise run put the StrongARM latch at its balanced operating point and gave 0.4 V rms at the input. There the input pair's drains sit within a millivolt of their sources, so the pair works in triode with almost no gain. The noise deck now holds the pair's drains at the supply and senses them through noiseless sources, so the pair has its gain at the start of the decision. The figure is an estimate over an assumed 100 ps window (1 MHz to 5 GHz), since ngspice has no periodic noise analysis.
+
+Replica not restored between taps in the model's block run
+----------------------------------------------------------
+
+The model bench's replica run steps through the eight taps in one transient. Its first version left the replica 5 to 8 mV low at the start of each tap, because the word line stayed on after the trip. SAE now ends the word-line enable, as in the read timer, and the tap changes right after each window closes.
