@@ -63,6 +63,8 @@ The row t_post also misses at the ss and ff corners of CI and stands in signoff/
 
 At ff_cold the '0' bitline falls at 0.932 mV/ps against the 0.6 mV/ps budget that the plan sets at ss_cold. The cell's current spans 30.6 uA at ff_cold to 8.0 uA at ss_hot, a ratio of 3.8 against the 3 of the slope window, so no cell length holds both ends. The budget exists to keep tap 0 from passing, and tap 0 leaves 148.5 mV at ff_cold. The largest tap step there is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps while the replica does not.
 
-At ff_hot_cap_high the least step is 198.8 mV against 225. With the kit's capacitances high, the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time. The cause has not been found yet.
+At ff_hot_cap_high the least step is 198.8 mV against 225. With the kit's capacitances high, the kick-cancelling MIM capacitor of the replica moves about 40% more charge than at ff_hot, so the replica reaches VREF sooner and sense-enable comes 101 ps earlier at tap 0 and 222 ps earlier at tap 1, while the bitline falls as at ff_hot. The same capacitor moves 28% less charge at ss_cold_cap_low than at ss_cold, which raises tap 0 there.
 
 At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200, so tap 0 nears the 250 mV that a '0' needs. Calibration there still first passed at tap 1.
+
+Three recorded attempts on each of these cases, with the analysis that bounds them, are in doc/failures.rst ("Kick-cancelling charge and tap sizes at the crossings" and "Bitline slope at ff_cold"). None was kept, and the four cases stay listed with the figures above.

@@ -107,7 +107,7 @@ Several changes that shorten the whole-circuit benches were tried and not kept, 
 
 On the read bench at tt, with ``klu`` and the earlier 1 ns maximum step in every run:
 
-=========== ======= ======== ======== ========= ==
+=========== ======= ======== ======== ========= =========
 Option      CPU     min_mv   swing_mv decide_mv access_ns
 =========== ======= ======== ======== ========= =========
 (none)      393 s   169.82   238.84   -148.68   3.4783
@@ -122,7 +122,7 @@ bypass=1    285 s   169.13   237.60   -148.51   3.4791
 The fixed-tap and tap benches hold no XSPICE device, so ngspice keeps trtol at 7 there and the maximum step sets the accuracy. On the fixed-tap read at ss_cold with tap 3 (the crosstemp bench's second run), a 10 ns maximum step in place of 1 ns moved access_ns from 5.4644 to 5.4476 ns and min_mv from 232.73 to 234.48 mV. On the tap bench at tt, starting the clock 40 ns earlier moved swing_mv_tap2 from 327.7 to 334.1 mV, and with a 5 ns maximum step as well swing_mv_tap6 moved from 949.1 to 936.1 mV. Both benches keep their step, and the tap bench its timing.
 
 On the standby bench at ff_hot, a 10 ns maximum step in place of 2 ns moved idd_ua from 0.05681 to 0.05666 uA, and the step stays at 2 ns. On the fixed-tap read at ss_hot with tap 2, a clock and reset 40 ns earlier moved min_mv from -9.43 to -8.93 mV. That is within the bound, but it saved only about 4% of a short run, so the fixed-tap timing was left as it was.
-=======
+
 Comparator tail loaded the word-line enable
 -------------------------------------------
 
@@ -208,13 +208,13 @@ The clean-clone CI run at commit 908a9bf took 243 CPU minutes against 149.7 in t
 Thermometer taps at the crossings
 ---------------------------------
 
-The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. The bitline gains about 197 mV during t_post alone there (480 ps at 0.41 mV/ps), and the kick-cancelling capacitor that offsets it is a MIM one, which the kit makes smaller when its capacitances are low. That is the likely cause, but no separate run has checked it. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225: the bitline sits 120 mV higher than at ff_hot at the same moment, with the same cell current and slope, while sense-enable comes at the same time, and the cause has not been found. No fix was tried, and the three cases are listed in signoff/pending.
+The crossing runs of the thermometer taps (``make crossings`` at commit 82ff7a6, 2026-12-25) missed three budgets that the binary taps had met or missed differently. At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200. The bitline gains about 197 mV during t_post alone there (480 ps at 0.41 mV/ps), and the kick-cancelling capacitor that offsets it is a MIM one, which the kit makes smaller when its capacitances are low. That is the likely cause, but no separate run has checked it. A read there still first passed calibration at tap 1. At ff_cold the largest step is 338.8 mV against 325, because the cold bitline at 1.98 V speeds up at the higher taps. At ff_hot_cap_high the least step is 198.8 mV against 225. The first reading of that run compared only the printed range of sense-enable times, whose first and last taps agree with ff_hot, and took sense-enable to come at the same time; the waveforms show otherwise (the entry on the kick-cancelling charge at the crossings, below). No fix was tried at first, and the three cases are listed in signoff/pending.
 
 
 Gate-oxide kick cancel against the capacitor corners
 ----------------------------------------------------
 
-At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200 (crossing runs). The kick-cancelling capacitor is a MIM one, whose capacitance in the kit's model falls by 16% at the low capacitor corner (area and edge terms together), while the extracted bitline does not move. At ss_cold the cancelling charge is about 39 fC, so 16% of it is about 6 fC, or by hand about 48 mV of tap-0 swing over four bitlines of 32 fF, most of the 58 mV seen. An nfet gate capacitor (w = 5.5 um, l = 1 um, gate on the replica bitline, source and drain on the cancelling node) was tried in its place, because thin gate oxide hardly moves between capacitor corners (taps bench at tt and ss_cold, 2026-12-25). Tap 0 rose to 172.3 mV at tt and 234.1 mV at ss_cold, against 147.5 and 168.1 mV with the MIM capacitor. Its channel charge follows VDD less the threshold, which at ss_cold and 1.62 V is about 30% below tt, and it moves with temperature as well. A hand estimate puts the difference between ss_hot and ss_cold at about 70 mV of swing once it is sized to cancel enough at ss_cold, which the swing ratio between -40 and 125 C cannot afford, so no larger size was run. It was not kept, and the crossing case stays listed. The least step at ff_hot_cap_high cannot come from this capacitor, whose charge shifts every tap alike, and its cause is still unknown.
+At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200 (crossing runs). The kick-cancelling capacitor is a MIM one, whose capacitance in the kit's model falls by 16% at the low capacitor corner (area and edge terms together), while the extracted bitline does not move. At ss_cold the cancelling charge is about 39 fC, so 16% of it is about 6 fC, or by hand about 48 mV of tap-0 swing over four bitlines of 32 fF, most of the 58 mV seen. An nfet gate capacitor (w = 5.5 um, l = 1 um, gate on the replica bitline, source and drain on the cancelling node) was tried in its place, because thin gate oxide hardly moves between capacitor corners (taps bench at tt and ss_cold, 2026-12-25). Tap 0 rose to 172.3 mV at tt and 234.1 mV at ss_cold, against 147.5 and 168.1 mV with the MIM capacitor. Its channel charge follows VDD less the threshold, which at ss_cold and 1.62 V is about 30% below tt, and it moves with temperature as well. A hand estimate puts the difference between ss_hot and ss_cold at about 70 mV of swing once it is sized to cancel enough at ss_cold, which the swing ratio between -40 and 125 C cannot afford, so no larger size was run. It was not kept, and the crossing case stays listed. The least step at ff_hot_cap_high comes from the same MIM capacitor, whose charge grows at the high capacitor corner (entry "Kick-cancelling charge and tap sizes at the crossings").
 
 Hold buffers in the controller
 ------------------------------
@@ -240,3 +240,38 @@ Replica not restored between taps in the model's block run
 ----------------------------------------------------------
 
 The model bench's replica run steps through the eight taps in one transient. Its first version left the replica 5 to 8 mV low at the start of each tap, because the word line stayed on after the trip. SAE now ends the word-line enable, as in the read timer, and the tap changes right after each window closes.
+
+Kick-cancelling charge and tap sizes at the crossings
+-----------------------------------------------------
+
+Three crossing cases share a cause. The taps deck at ff_hot and ff_hot_cap_high was run again with the bitline, the replica bitline and SAE written out (2026-12-25). Sense-enable comes 101 ps earlier at tap 0 and 222 ps earlier at tap 1 at the high capacitor corner, while the bitline sits at the same voltage at the same moment (1.808 V at 151.9 ns in both). The kick-cancelling MIM capacitor moves with the capacitor corner and the replica's other loads do not: driven from VDD to 0 against a node held at VDD, a 3.3 um square moves 45.4 fC at ss_cold (capacitances high) and 32.5 fC at ss_cold_cap_low, and 55.5 fC at ff_hot_cap_high against 39.7 fC at ff_hot (capacitances low), in a direct run of the kit's models. More charge brings the replica to VREF sooner. With the kept design, tap 0 at ss_cold falls by about 4.5 mV per fC of cancelling charge and the least step at ff_hot by about 1.7 mV per fC. A charge that did not move with the corners would need at least 38 fC at ss_cold (1.62 V) to keep tap 0 under 200 mV at either capacitor corner, and at most 40 fC at ff_hot (1.98 V) to keep the least step above 225 mV. Any capacitor driven from the supply moves 22% more charge at 1.98 V than at 1.62 V, so the two bounds ask for at least 23.6 fF and at most 20.4 fF. The cancel is needed at all because t_post at ss_cold (480 ps, out of reach after three comparator designs) carries about 197 mV of untracked swing at tap 0, against about 68 mV at ff_hot, where t_post is 140 ps.
+
+The step rows have a second limit. With the kept taps, step 0-1 is 318.8 mV at ss_cold_cap_low and 198.8 mV at ff_hot_cap_high, and step 3-4 is 338.8 mV at ff_cold and 229.0 mV at ss_cold_cap_low. Both spreads (1.60 and 1.48) exceed the 1.44 that the bounds of 225 and 325 mV allow, so no size of capacitor 1 or 4 meets both ends of either step.
+
+Three changes were run on copies of sae_delay (taps bench, ``signoff sim`` at each corner, 2026-12-25), and none was kept:
+
+1. An accumulation-mode varactor in place of the MIM capacitor: a pfet (l = 1 um) with its gate on the replica bitline and its source, drain and n-well on the cancelling node, whose capacitance does not follow the capacitor corner. Its charge falls by 11% from -40 to 125 C (37.1 and 32.9 fC at ss for w = 3 um), so tap 0 at ss_hot rose past 200 mV once the varactor was large enough for ss_cold.
+2. Half of the MIM capacitor's area and a varactor for the rest, so that each moves half as much.
+3. Capacitors 1 and 4 resized, to widen step 0-1 at ff_hot_cap_high and narrow step 3-4 at ff_cold.
+
+========================= ======= ======= ======= ========= ========= ============= =============
+Cancel and taps           Tap 0 (mV)              Least step (mV)     Steps, taps 0 to 4 (mV)
+------------------------- ----------------------- ------------------- ---------------------------
+\                         ss_cold ss_cold ss_hot  ff_hot    ff_hot    ff_cold       ss_cold
+                                  cap_low                   cap_high                cap_low
+========================= ======= ======= ======= ========= ========= ============= =============
+kept: MIM 3.3 um square   168.1   226.0   164.3   226.3     198.8     239.7-338.8   229.0-318.8
+varactor w = 3.0 um       203.3   203.7   239.1             204.7     231.6-350.0   242.1-314.4
+varactor w = 3.4 um       186.1   185.7   215.6             220.9     205.4-353.5   254.3-311.8
+MIM 2.33 um, varactor 1.7 170.1   200.3   185.7   223.1     216.5     227.2-352.0   244.3-317.1
+MIM 2.6 um, varactor 1.4  166.1   199.7   169.1   220.5     195.6     228.2-341.9   242.6-312.7
+C1 21.4 um, C4 29.9 um    168.8   226.0   164.3   209.0     228.2     240.6-319.7   205.5-360.3
+C1 20.0 um, C4 29.9 um    168.1   226.0   164.4   221.6     216.1     237.2-317.7   215.3-333.6
+========================= ======= ======= ======= ========= ========= ============= =============
+
+Empty cells were not run. Each change met one crossing case and broke a row elsewhere: the larger varactor met tap 0 at ss_cold_cap_low and broke tap 0 at ss_hot and the least step at ff_cold, the half-and-half cancel met tap 0 at ss_cold_cap_low (199.7 mV) and broke the least step at ff_hot, a locked corner, and the first resize met both ff_hot_cap_high and ff_cold and broke ff_hot and ss_cold_cap_low. With the nfet gate capacitor of the entry above, these are three recorded attempts on tap 0 at ss_cold_cap_low and on the least step at ff_hot_cap_high, and, with the thermometer taps themselves, on the largest step at ff_cold. The MIM capacitor stays, and the three cases stay listed with the kept design's figures.
+
+Bitline slope at ff_cold
+------------------------
+
+The '0' bitline falls at 0.932 mV/ps at ff_cold (1.98 V, -40 C, taps bench at the crossing, 2026-12-25) against the 0.6 mV/ps of the plan's slope budget, while ss_hot gives 0.220 mV/ps against its 0.2 floor. The window is a factor of 3 and the two corners differ by 4.2. The cell current at vgs = vds = VDD (direct run of the kit's models) is 30.55 uA at ff_cold and 7.97 uA at ss_hot for the kept l = 3.5 um, a ratio of 3.83, and 3.88, 3.90 and 4.00 for l = 3, 5 and 8 um, so no cell length narrows it; the bitline's capacitance adds 11% (32.8 against 36.3 fF). The cell lengths of 3, 5 and 3.5 um, the three recorded designs of the first entries, each moved both ends alike. Of the ratio, the supply alone gives 1.70 (ff_cold gives 17.98 uA at 1.62 V), so a word line held at a level that does not follow VDD would bring the two corners within the window. The macro has no such level: its only reference, VREF, sits 250 mV below VDD. The budget's own note bounds the swing that slope carries past the replica's trip at 120 mV, and at ff_cold that swing is 0.932 mV/ps over a t_post of 126.6 ps, or 118 mV. The case stays listed.
