@@ -127,7 +127,7 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
      - The replica does not track the cell. Its l = 2.5 um cells sit in another model bin than the array cell and its trip follows the pfet threshold, so the tap step ran from 56 to 256 mV over corners and a tap calibrated at -40 C left the weakest bitline 9.4 mV on the wrong side of VREF at 125 C.
      - high
      - Replica of four array cells with thermometer taps of gate capacitors sized to the drawn bitline, tripped by a comparator against VREF whose tail is made of array cells, with a kick-cancelling charge and a keeper share matched to the bitline's.
-     - taps bench at every corner (rows tap0_swing, tap_step_min, tap_step_max, replica_lift), tapratio bench (rows tap_ratio_min, tap_ratio_max), crosstemp rows, locked differential row on the extracted core. The ratio row is still missed after three recorded attempts (pending).
+     - taps bench at every corner (rows tap0_swing, tap_step_min, tap_step_max, replica_lift), tapratio bench (rows tap_ratio_min, tap_ratio_max), crosstemp rows, locked differential row on the extracted core. The ratio row is still missed after three recorded attempts (pending). At the crossings of the ranges, tap 0 at ss_cold_cap_low, the least step at ff_hot_cap_high and the largest step and the slope at ff_cold are missed and listed after three recorded attempts each (``make crossings``, failure notes); the kick-cancelling MIM capacitor, which follows the capacitor corner, causes the first two.
    * - T2
      - At ff_hot the weakest bitline was 41 mV from VREF at sense-enable and no run put mismatch there.
      - medium

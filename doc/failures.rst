@@ -275,3 +275,8 @@ Bitline slope at ff_cold
 ------------------------
 
 The '0' bitline falls at 0.932 mV/ps at ff_cold (1.98 V, -40 C, taps bench at the crossing, 2026-12-25) against the 0.6 mV/ps of the plan's slope budget, while ss_hot gives 0.220 mV/ps against its 0.2 floor. The window is a factor of 3 and the two corners differ by 4.2. The cell current at vgs = vds = VDD (direct run of the kit's models) is 30.55 uA at ff_cold and 7.97 uA at ss_hot for the kept l = 3.5 um, a ratio of 3.83, and 3.88, 3.90 and 4.00 for l = 3, 5 and 8 um, so no cell length narrows it; the bitline's capacitance adds 11% (32.8 against 36.3 fF). The cell lengths of 3, 5 and 3.5 um, the three recorded designs of the first entries, each moved both ends alike. Of the ratio, the supply alone gives 1.70 (ff_cold gives 17.98 uA at 1.62 V), so a word line held at a level that does not follow VDD would bring the two corners within the window. The macro has no such level: its only reference, VREF, sits 250 mV below VDD. The budget's own note bounds the swing that slope carries past the replica's trip at 120 mV, and at ff_cold that swing is 0.932 mV/ps over a t_post of 126.6 ps, or 118 mV. The case stays listed.
+
+Datasheet refused the runs of a clean clone
+-------------------------------------------
+
+On a clean clone, ``make datasheet`` after ``make check`` and ``make model`` wrote nothing (2026-12-25, commit 756543a). ``make model`` runs ``make rom`` first, which drew build/gds/rom_core.gds again with the current time in its GDSII header, so the drawing no longer matched the one that the sign-off runs had read. The tests had also left ``__pycache__`` folders under benches/, which git counted as changes to the model runs' inputs. The drawing now carries a fixed timestamp, so the same table draws the same bytes (tests/test_layout.py), and git ignores ``__pycache__``.

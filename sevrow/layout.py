@@ -2,7 +2,10 @@ import argparse
 import math
 import os
 import sys
+from datetime import datetime
 from pathlib import Path
+
+GDS_TIMESTAMP = datetime(2026, 1, 1)
 
 # gdstk is imported where a drawing is made: the PDK's Python, which renders the picture, lacks it
 
@@ -428,7 +431,8 @@ def write(library, path):
     if not path.parent.is_dir():
         raise LayoutError(f"cannot write {path}: no folder {path.parent}")
     temporary = path.with_name(f".{path.name}.tmp")
-    library.write_gds(str(temporary))
+    # a fixed timestamp: the same table draws the same bytes, so a later make rom keeps the drawing that the runs read
+    library.write_gds(str(temporary), timestamp=GDS_TIMESTAMP)
     os.replace(temporary, path)
 
 

@@ -1,5 +1,6 @@
 import collections
 import re
+import time
 from pathlib import Path
 
 import gdstk
@@ -122,3 +123,12 @@ def test_missing_folder_is_refused(tmp_path, capsys):
 
     assert layout.main(["render", str(tmp_path / "absent.gds"), str(tmp_path / "core.png")]) == 2
     assert "no such file" in capsys.readouterr().err
+
+
+def test_same_table_draws_the_same_bytes(tmp_path):
+    # make rom runs again before make model; the datasheet checks that the drawing is the one the runs read
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    layout.write(layout.coded(lines_of(TABLES["cos32"])), first)
+    time.sleep(1.1)  # GDSII stores its time to the second
+    layout.write(layout.coded(lines_of(TABLES["cos32"])), second)
+    assert first.read_bytes() == second.read_bytes()

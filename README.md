@@ -18,7 +18,7 @@ Sevrow is a 512-bit mask-ROM read path in SKY130 for a sensor-interface chip who
 Results
 -------
 
-The figures below come from the clean-clone CI run of 2026-12-25 at commit 908a9bf (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
+The figures below come from the clean-clone CI run of 2026-12-25 at commit 756543a (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,16 +26,17 @@ The figures below come from the clean-clone CI run of 2026-12-25 at commit 908a9
 | words misread, 8 mismatch samples (read) | 0 | | 0 | 0 | | | met |
 | access time, worst of 32 reads (read) | 12 ns | 3.74 | 5.18 | 6.45 | 3.06 | 4.40 | met, stretch 8 ns met |
 | same, worst of 8 mismatch samples (read, not a row) | | | | 7.08 | | | |
-| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 228.8 | 228.4 | 230.2 | 225.5 | 227.9 | met |
+| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 228.8 | 228.3 | 230.2 | 225.5 | 227.9 | met |
 | same, worst of 8 mismatch samples (read) | 120 mV | | 223.6 (sample 4) | 225.6 (sample 4) | | | met |
 | calibration cycles (read) | 40 | 6 | 6 | 6 | 6 | 6 | met |
 | first passing tap (read) | 1 to 6 | 1 | 1 | 1 | 1 | 1 | met |
 | average power at 1 MHz, logic excluded (power) | 10 uW | 7.31 | | | | | met, stretch 5 uW missed |
 | energy per read (power) | | 7.31 pJ | | | | | |
-| standby current with PD high and CLK running, macro only (standby) | 5 uA | | | | 0.374 | | controller share not counted |
-| model against transistors | 10% | | | | | | not built yet |
-| controller logic bench and reset test (logic) | 0 | 0, 0 | | | | | met |
-| controller flow | | | | | | | not built yet |
+| standby current with PD high and CLK running, macro and the controller's routed cells (standby) | 5 uA | | | | 0.503 | | met |
+| model's differential at SAE against the transistors' (model) | 10% | 5.33 | | | | | met |
+| controller logic bench and reset test, RTL (logic) | 0 | 0, 0 | | | | | met |
+| the same on the routed netlist with the kit's cell models (logic, project rows) | 0 | 0, 0 | | | | | met |
+| controller flow: routing DRC violations, worst slack at the slow and fast Liberty corners with 5% derate (flow) | 0, 0 ns, 0 ns | 0, 0.610, 0.148 | | | | | met |
 
 The macro's own rows, from the plan's budgets, on the same run:
 
