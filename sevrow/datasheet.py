@@ -90,7 +90,7 @@ RESULTS = [
     Line("First passing tap", "read.first_tap", "tap", 0),
     Line("Average power reading at 1 MHz, logic excluded", "power.avg_uw", "uW", 2),
     Line("Energy per read", "power.energy_pj", "pJ", 2),
-    Line("Standby current, PD high, CLK running", "standby.idd_ua", "uA", 3),
+    Line("Standby current of the macro and its controller, PD high, CLK running", "standby.idd_ua", "uA", 3),
     Line("Words misread, tap calibrated at the other temperature end", "crosstemp.errors", "words", 0),
     Line("Bitline distance from VREF with that tap", "crosstemp.min_mv", "mV", 1),
     Line("Model against transistors, differential at SAE", "model.differential_error_pct", "%", 2),
@@ -1024,6 +1024,27 @@ def unmet(sources):
     return [markdown_table(["Row", "Status", "Figure", "Pending reason", "Run"], body)]
 
 
+def open_cases(path):
+    """The project's own cases in signoff/pending: rows whose key has no colon, so that no signoff check judges them."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    body = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}:{number}: a pending row needs a key and a reason")
+        if ":" not in parts[0]:
+            body.append([parts[0], parts[1].strip()])
+    if not body:
+        return ["signoff/pending lists no case of the project's own."]
+    return ["Cases of the project's own, outside the specification's rows, as signoff/pending lists them when this "
+            "file is written. Each is run outside CI or measured on CI itself, and the failure notes give its "
+            "attempts.", "", markdown_table(["Case", "Reason and best figure"], body)]
+
+
 def section(document, title, function, *args):
     try:
         return [f"## {title}", "", *function(*args), ""]
@@ -1087,6 +1108,7 @@ def compose(sources, model_folder, out, module):
         text += ["## Model", "", document.missing(error), ""]
 
     text += ["## Rows not met", "", *unmet(sources), ""]
+    text += section(document, "Other open cases", open_cases, ROOT / PENDING)
     body = []
     for run in [*sources.runs, *([run for _, run in model.corners.values()] if model else [])]:
         try:

@@ -495,3 +495,24 @@ def test_command_fails_without_model(tmp_path, config, capsys):
     assert status == 1
     error = capsys.readouterr().err
     assert "model: no such folder" in error and "wrote nothing" in error
+
+
+def test_open_cases_lists_rows_without_a_colon(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("sevrow:spec:t_post    best 480 ps\ncrossing_ff_cold_slope  0.932 mV/ps against 0.6\n\n")
+    lines = datasheet.open_cases(pending)
+    table = "\n".join(lines)
+    assert "crossing_ff_cold_slope" in table and "0.932 mV/ps against 0.6" in table
+    assert "t_post" not in table
+
+
+@pytest.mark.parametrize("text", ["crossing_ff_cold_slope\n", ""])
+def test_open_cases_garbled_or_missing_fails(tmp_path, text):
+    pending = tmp_path / "pending"
+    if text:
+        pending.write_text(text)
+        with pytest.raises(datasheet.DatasheetError, match="key and a reason"):
+            datasheet.open_cases(pending)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="no such file"):
+            datasheet.open_cases(pending)
