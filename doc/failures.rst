@@ -219,7 +219,7 @@ At ss_cold_cap_low the tap-0 swing is 226.0 mV against 200 (crossing runs). The 
 Hold buffers in the controller
 ------------------------------
 
-The first constraints gave the controller a clock uncertainty of 0.5 ns for setup and hold alike. The flow's hold repair at the fast corner then added 16 delay cells (dlygate4sd3), which leak in standby. Hold now has an uncertainty of 0.1 ns and setup keeps 0.5 ns. The routed netlist has no delay cells, and the hold slack at the fast corner is 0.148 ns.
+The first constraints gave the controller a clock uncertainty of 0.5 ns for setup and hold alike. The flow's hold repair at the fast corner then added 16 delay cells (dlygate4sd3), which leak in standby. Hold now has an uncertainty of 0.1 ns and setup keeps 0.5 ns. The routed netlist has no hold-repair cells, and the hold slack at the fast corner is 0.148 ns. Its 25 clkdlybuf4s15_1 cells are the flow's port buffers (18 on inputs and 7 on outputs, RSZ-0027 and RSZ-0028 in the placement log), which the stock flow draws from that cell.
 
 A constraint dropped with a warning
 -----------------------------------

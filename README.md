@@ -18,7 +18,7 @@ Sevrow is a 512-bit mask-ROM read path in SKY130 for a sensor-interface chip who
 Results
 -------
 
-The figures below come from the clean-clone CI run of 2026-12-25 at commit 756543a (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
+The figures below come from the clean-clone CI run of 2026-12-25 at commit d523373 (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,6 +37,8 @@ The figures below come from the clean-clone CI run of 2026-12-25 at commit 75654
 | controller logic bench and reset test, RTL (logic) | 0 | 0, 0 | | | | | met |
 | the same on the routed netlist with the kit's cell models (logic, project rows) | 0 | 0, 0 | | | | | met |
 | controller flow: routing DRC violations, worst slack at the slow and fast Liberty corners with 5% derate (flow) | 0, 0 ns, 0 ns | 0, 0.610, 0.148 | | | | | met |
+
+The standby bench simulates the controller as the routed netlist's 82 hd cells that hold devices (fill and tap cells hold none), from the kit's cell subcircuits, on the macro's supply with CLK running. On a copy of that run's deck that gives the controller its own supply source, the macro drew 0.377 uA and the controller 0.154 uA (ngspice, 2026-12-25), 0.531 uA together against 0.503 uA on one source; the difference was not traced. The co-simulated controller of the other benches takes its clock-to-output delays from the flow's timing of the routed netlist at the slow, typical and fast Liberty corners, chosen by the deck's supply.
 
 The macro's own rows, from the plan's budgets, on the same run:
 
@@ -58,6 +60,27 @@ The macro's own rows, from the plan's budgets, on the same run:
 
 The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.972, 0.925, 0.900 and 0.927, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 148, 427, 703, 998, 1283, 1413, 1545 and 1655 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does. Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
 
+Model
+-----
+
+sevrow/model.py is the read path's model: the tap law with the word line's kick, the differential of each bitline against VREF at sense-enable, the probability that a read of the whole table misreads a bit with Gaussian latch offset, latch noise and cell spread, and the spread of the calibrated tap over seeded draws. Its parameters come from the model bench's block runs at each corner (benches/model.py, through signoff's header and netlist): cell current and its mismatch sigma from 256 instances in one run, C_BL and the kick charge q from a '0' bitline, the replica's trip time and t_post at each tap, and the sense latch's offset from 16 instances in one mismatch run. The latch noise is an estimate from .noise over an assumed 100 ps window, since ngspice has no periodic noise analysis. The same bench reads word 30, 31, 0 and 16 on the whole circuit and compares the model's differential at SAE's 50% crossing with the transistors': the error is 5.33% at tt (row model_agreement, CI run above), and 2.10% at ss_cold and 4.55% at ss_hot (`make model` on the same clone).
+
+Parameters from `make model` on the clean clone after the CI run above (2026-12-25):
+
+| Corner | VDD | I_cell | sigma | C_BL | q | offset mean, sigma | noise (estimate) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.62 V | 12.06 uA | 0.97% | 33.8 fF | 5.69 fC | 3.3, 7.69 mV | 0.72 mV |
+| tt | 1.80 V | 15.90 uA | 0.85% | 35.1 fF | 6.04 fC | 3.5, 8.42 mV | 0.68 mV |
+| tt | 1.98 V | 20.09 uA | 0.77% | 36.0 fF | 6.51 fC | 3.0, 7.52 mV | 0.65 mV |
+| ss_cold | 1.62 V | 12.96 uA | 1.05% | 32.4 fF | 6.08 fC | 16.8, 7.24 mV | 0.59 mV |
+| ss_cold | 1.80 V | 17.47 uA | 0.91% | 33.8 fF | 6.31 fC | 17.0, 7.89 mV | 0.56 mV |
+| ss_cold | 1.98 V | 22.42 uA | 0.81% | 35.0 fF | 6.68 fC | 16.9, 7.55 mV | 0.54 mV |
+| ss_hot | 1.62 V | 7.97 uA | 0.88% | 37.1 fF | 4.84 fC | 15.9, 7.39 mV | 0.94 mV |
+| ss_hot | 1.80 V | 10.28 uA | 0.79% | 37.9 fF | 5.24 fC | 16.4, 7.72 mV | 0.88 mV |
+| ss_hot | 1.98 V | 12.78 uA | 0.71% | 38.4 fF | 5.78 fC | 17.7, 8.85 mV | 0.84 mV |
+
+The probability that a read of the table misreads a bit is 1 at tap 0 at every corner and supply, 2.0e-22 (ss_hot, 1.98 V) to 5.0e-76 (ss_hot, 1.62 V) at tap 1, and 1.7e-148 (ss_hot, 1.98 V) to 9.3e-233 (tt, 1.98 V) at tap 2, the calibrated tap. Over 10000 seeded draws (seed 1) of latch offsets and cell currents, calibration keeps tap 2 in every draw at every corner and supply. The model leaves out the word-line delay of rows other than the check row (14% off for word 0), the '1' bitline's droop and the replica's mismatch, and its linear current law overstates the swing above about 1 V; build/model/error_probability.png and the datasheet plot the table.
+
 Energy per read at tt, 1.8 V, reading words 0 to 31 in order at 1 MHz, split by giving each part its own supply branch in the power bench. "First cut" is the first cut's binary replica on the schematic core with estimated wire loads (`signoff sim signoff/sevrow.toml power --corner tt --samples 0` on the first cut's netlists with the split supplies added, 2026-12-25). "Drawn core" is the binary replica rebuilt for the drawn core at commit e15558a (clean-clone CI run of that commit, the same day). "Now" is the run named above, with the thermometer taps and the neutralised sense latch.
 
 | Part | First cut, pJ | Drawn core, pJ | Now, pJ |
@@ -77,9 +100,9 @@ The core, drawn by sevrow/layout.py for tables/cos32.hex (doc/rom_core.png), mea
 
 A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit 908a9bf (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.74 ns and the weakest bitline sat 228.1 mV from VREF at SAE. The run took 9.8 CPU minutes.
 
-Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings`, outside CI).
+Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings`, outside CI). Four cases miss there (tap 0 at ss_cold_cap_low, the least step at ff_hot_cap_high, the largest step and the bitline slope at ff_cold), and each stands in `signoff/pending` after three recorded attempts.
 
-Every row not met, and every part not built yet, stands in `signoff/pending` with its reason and best figure. The failures met while designing are in doc/failures.rst, and the review table in doc/design_review.rst.
+Every row not met stands in `signoff/pending` with its reason and best figure. The failures met while designing are in doc/failures.rst, and the review table in doc/design_review.rst. doc/datasheet.md, written by `make datasheet` from the CI run's figures and the model, gives the ports, timing, results per corner with the source of each figure, energy by part and plots.
 
 Ports
 -----
@@ -127,25 +150,29 @@ On a fresh clone two commands are needed:
     make rom
     make check
 
-`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make flow` takes the controller through the stock OpenROAD flow into build/flow/ (flow/run_flow.py, with flow/config.mk and flow/constraint.sdc), and writes from the routed netlist the hd cell subcircuit that the standby bench simulates (sevrow/gates.py) and the co-simulation delays of the other benches (build/flow/ctrl_delays.inc). `make check` runs the tests, builds the controller's netlist, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` and `make datasheet` are not built yet and say so.
+`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make flow` takes the controller through the stock OpenROAD flow into build/flow/ (flow/run_flow.py, with flow/config.mk and flow/constraint.sdc), and writes from the routed netlist the hd cell subcircuit that the standby bench simulates (sevrow/gates.py) and the co-simulation delays of the other benches (build/flow/ctrl_delays.inc). `make check` runs the tests, builds the controller's netlist, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` runs the model bench at tt, ss_cold and ss_hot one after another (build/model/CORNER), then prints for each corner the model's parameters, the error probability against tap at 1.62, 1.80 and 1.98 V and the spread of the calibrated tap, and writes build/model/error_probability.png. `make datasheet`, after `make check` and `make model`, writes doc/datasheet.md and its plots from build/signoff and build/model, and writes nothing if an input is missing or newer design files than its runs are checked out.
+
+Four planted faults stand in the configurations, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug, which `signoff run` applies to a copy of the project and whose named check must then fail: odd_row_via (the via of every odd row takes its source line from the row below; rom_core's LVS), pchb_ignores_pd (the precharge driver no longer follows PD; the standby row), cal_ignores_pd (the controller's tap search loses its PD term; the logic bench) and tap_bits_swapped (the replica's TAP[0] and TAP[1] pins are crossed in the top netlist; the model bench's row model_agreement). All four were caught in the CI run above.
 
 CPU
 ---
 
-`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit 908a9bf, with the drawn core and both planted faults) took 37 minutes of wall time and 243 CPU minutes (14585 s user and 100 s system, from `/usr/bin/time -v`) on 8 cores. A second clean-clone run at commit bada32e, whose figures agreed with it to the last digit, took 33 minutes and 220 CPU minutes (13108 s user and 99 s system). Both are above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and the case stands in `signoff/pending`. The same check at commit e15558a took 149.7 CPU minutes earlier that day. The machine's speed moved in between: one read at tt of the e15558a netlists took 6.2 minutes in the morning's run and 8.1 CPU minutes in the afternoon. Run side by side in the afternoon, the reads at tt of e15558a and 908a9bf took 484 s and 526 s, so the thermometer taps and the neutralised sense latch cost about 9%, and the rest of the rise came from the machine.
+`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit d523373, with the model bench, the controller flow and all four planted faults) took 34.4 minutes of wall time and 231 CPU minutes (13731 s user and 138 s system, from `/usr/bin/time -v`) on 8 cores. The clean-clone run before it, at commit 756543a with the same design and the same figures to the last digit, took 39.5 minutes and 268 CPU minutes (15937 s user and 146 s system). Both are above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and the case stands in `signoff/pending`. The check took 149.7 CPU minutes at commit e15558a on the morning of the same day, without the model bench and the flow. One read at tt took 296 s of CPU run alone (`signoff sim`, 2026-12-25) against 7.4 to 10.1 minutes each while 8 runs shared the 8 cores in CI, so much of each read's CPU time in CI comes from sharing the machine; whether a 2-core machine needs less was not measured. Solver settings that would save time moved figures past 1 mV or 10 ps, and were not kept (doc/failures.rst).
 
-Each ngspice run is one thread. The minutes of each bench below are the sums of its runs' wall times in the 908a9bf run, taken from the times of their files while 8 runs shared 8 cores, and add up to 243 minutes:
+Each ngspice run is one thread, and signoff runs 8 at a time. The minutes of each bench below are the sums of its runs' wall times in the d523373 run, from the times of each run's command and log files while 8 runs shared 8 cores, and add up to 224 of the 231 minutes:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 195.5 (8 to 11 each) |
-| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 13.7 |
-| power, tt | 1 | 9.7 |
-| crosstemp (calibration at one end, fixed-tap read at the other) | 4 | 9.6 |
-| modes, tt | 1 | 5.2 |
-| taps (5 corners) | 5 | 5.1 |
-| tapratio | 2 | 2.0 |
-| standby, ff_hot | 1 | 1.9 |
-| logic | 1 | under 0.1 |
+| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 178.7 (7.4 to 10.1 each) |
+| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 12.1 |
+| power, tt | 1 | 9.0 |
+| crosstemp (calibration at one end, fixed-tap read at the other) | 2 | 8.9 |
+| modes, tt | 1 | 3.6 |
+| taps (5 corners) | 5 | 3.5 |
+| model, tt (block runs and one whole-circuit read) | 1 | 2.8 |
+| standby, ff_hot, with the controller's routed cells | 1 | 2.0 |
+| flow (the controller through the stock OpenROAD flow) | 1 | 1.6 |
+| tapratio | 1 | 1.4 |
+| logic (RTL and routed netlist in Icarus) | 1 | under 0.1 |
 
-rom_core.toml's DRC, extraction, LVS and core bench, the planted faults and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and those that were tried and dropped are in doc/failures.rst.
+rom_core.toml's DRC, extraction, LVS and core bench, `make flow`, the planted faults and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and those that were tried and dropped are in doc/failures.rst. After `make check`, `make model` took 6.2 minutes of wall time and 10.7 CPU minutes on the same clone, and `make datasheet` a few seconds.
