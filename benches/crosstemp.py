@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 """Calibrate at the far end of the temperature range, then read every word at this corner with that tap."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sevrow import measure  # noqa: E402
+from sevrow import decks, measure  # noqa: E402
 from sevrow.decks import DeckError, simulate, standard_cells  # noqa: E402
 from sevrow.encode import TableError, netlist_words  # noqa: E402
+
+BENCH = "crosstemp"
 
 ROM = ROOT / "spice" / "rom_core.spice"
 COLD = -40.0
@@ -21,15 +22,11 @@ AFTER_READY = "30n"
 
 
 def fail(message):
-    print(f"crosstemp: {message}", file=sys.stderr)
-    sys.exit(1)
+    decks.fail(BENCH, message)
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this bench through signoff")
-    return value
+    return decks.environment(BENCH, name)
 
 
 def until_ready(lines):

@@ -2,7 +2,6 @@
 """Block runs at this corner's process and temperature at 1.62, 1.80 and 1.98 V, the model's parameters from them,
 and the model's differential against a whole-circuit read at this corner's supply."""
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sevrow import measure, model  # noqa: E402
+from sevrow import decks, measure, model  # noqa: E402
 from sevrow.decks import DeckError, figures, simulate, standard_cells  # noqa: E402
 from sevrow.encode import TableError, netlist_words  # noqa: E402
+
+BENCH = "model"
 
 ROM = ROOT / "spice" / "rom_core.spice"
 BENCHES = ROOT / "benches"
@@ -30,15 +31,11 @@ PARALLEL = 2
 
 
 def fail(message):
-    print(f"model: {message}", file=sys.stderr)
-    sys.exit(1)
+    decks.fail(BENCH, message)
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this bench through signoff")
-    return value
+    return decks.environment(BENCH, name)
 
 
 def replace_line(text, pattern, line, what):

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Run the taps deck at both ends of the temperature range and print the swing ratio, hot over cold, at taps 1 to 4."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sevrow import decks  # noqa: E402
 from sevrow.decks import DeckError, figures, simulate, standard_cells  # noqa: E402
+
+BENCH = "tapratio"
 
 COLD = -40.0
 HOT = 125.0
@@ -16,15 +18,11 @@ TAPS = range(1, 5)
 
 
 def fail(message):
-    print(f"tapratio: {message}", file=sys.stderr)
-    sys.exit(1)
+    decks.fail(BENCH, message)
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this bench through signoff")
-    return value
+    return decks.environment(BENCH, name)
 
 
 def swings(values, where):

@@ -1,7 +1,9 @@
 """Writing and running ngspice decks from a command bench's header and netlist."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,6 +12,20 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 class DeckError(Exception):
     pass
+
+
+def fail(bench, message):
+    """End a command bench with its name and the reason, and a non-zero status for signoff."""
+    print(f"{bench}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(bench, name):
+    """A variable that signoff sets for a command bench; the bench fails without it."""
+    value = os.environ.get(name)
+    if not value:
+        fail(bench, f"{name} is not set; run this bench through signoff")
+    return value
 
 
 def standard_cells(header):
