@@ -167,19 +167,27 @@ def main(argv=None):
         if not path.parent.is_dir():
             print(f"sevrow.encode: error: cannot write {path}: no folder {path.parent}", file=sys.stderr)
             return 2
+
+    # draw before writing anything, so that a failed drawing leaves netlist and layout as a pair
     try:
-        write_atomic(args.out, netlist(rows, Path(args.table).as_posix()))
-    except OSError as error:
-        print(f"sevrow.encode: error: cannot write {args.out}: {error}", file=sys.stderr)
+        drawing = layout.coded([[SOURCES[token] for token in row] for row in rows])
+        staged = layout.stage(drawing, gds)
+    except ImportError as error:
+        print(f"sevrow.encode: error: cannot draw {gds}: {error}", file=sys.stderr)
         return 2
-    try:
-        layout.write(layout.coded([[SOURCES[token] for token in row] for row in rows]), gds)
     except OSError as error:
         print(f"sevrow.encode: error: cannot write {gds}: {error}", file=sys.stderr)
         return 2
     except layout.LayoutError as error:
         print(f"sevrow.encode: error: {error}", file=sys.stderr)
         return 2
+    try:
+        write_atomic(args.out, netlist(rows, Path(args.table).as_posix()))
+    except OSError as error:
+        os.unlink(staged)
+        print(f"sevrow.encode: error: cannot write {args.out}: {error}", file=sys.stderr)
+        return 2
+    os.replace(staged, gds)
 
     sys.stdout.write(format_rows(rows))
     return 0

@@ -426,14 +426,19 @@ def plain(rows=32):
     return Core(("vss",), rows // 2).draw([["vss"] * COLUMNS] * rows)
 
 
-def write(library, path):
+def stage(library, path):
+    """Write the drawing beside path under a temporary name, and return that name for os.replace."""
     path = Path(path)
     if not path.parent.is_dir():
         raise LayoutError(f"cannot write {path}: no folder {path.parent}")
     temporary = path.with_name(f".{path.name}.tmp")
     # a fixed timestamp: the same table draws the same bytes, so a later make rom keeps the drawing that the runs read
     library.write_gds(str(temporary), timestamp=GDS_TIMESTAMP)
-    os.replace(temporary, path)
+    return temporary
+
+
+def write(library, path):
+    os.replace(stage(library, path), path)
 
 
 def area_um2(path):

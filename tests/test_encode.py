@@ -171,3 +171,57 @@ def test_netlist_without_a_clean_table_fails(tmp_path, header, message):
         netlist_words(path)
     with pytest.raises(TableError, match="no such file"):
         netlist_words(tmp_path / "absent.spice")
+
+
+def previous_pair(tmp_path):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    out, gds = folder / "rom_core.spice", folder / "rom_core.gds"
+    out.write_bytes(b"* previous netlist\n")
+    gds.write_bytes(b"previous drawing")
+    return folder, out, gds
+
+
+def no_gdstk(rows):
+    raise ModuleNotFoundError("No module named 'gdstk'")
+
+
+def unwritable(library, path):
+    raise PermissionError(13, "Permission denied")
+
+
+@pytest.mark.parametrize("part, stand_in, message", [
+    ("coded", no_gdstk, "cannot draw"),
+    ("stage", unwritable, "cannot write"),
+])
+def test_failed_drawing_leaves_netlist_and_layout(tmp_path, monkeypatch, capsys, part, stand_in, message):
+    from sevrow import layout
+    folder, out, gds = previous_pair(tmp_path)
+    monkeypatch.setattr(layout, part, stand_in)
+
+    assert main([str(TABLE), "--out", str(out), "--gds", str(gds)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+    assert out.read_bytes() == b"* previous netlist\n"
+    assert gds.read_bytes() == b"previous drawing"
+    assert sorted(path.name for path in folder.iterdir()) == ["rom_core.gds", "rom_core.spice"]
+
+
+def test_failed_netlist_leaves_layout(tmp_path, monkeypatch, capsys):
+    import sevrow.encode as encode
+    folder, out, gds = previous_pair(tmp_path)
+    monkeypatch.setattr(encode, "write_atomic", unwritable)
+
+    assert main([str(TABLE), "--out", str(out), "--gds", str(gds)]) == 2
+    assert "cannot write" in capsys.readouterr().err
+    assert out.read_bytes() == b"* previous netlist\n"
+    assert gds.read_bytes() == b"previous drawing"
+    assert sorted(path.name for path in folder.iterdir()) == ["rom_core.gds", "rom_core.spice"]
+
+
+def test_good_table_writes_netlist_and_layout(tmp_path, capsys):
+    folder, out, gds = previous_pair(tmp_path)
+    assert main([str(TABLE), "--out", str(out), "--gds", str(gds)]) == 0
+    assert netlist_words(out) == read_words(TABLE)
+    assert gds.read_bytes() == (ROOT / "build" / "gds" / "rom_core.gds").read_bytes()
+    assert sorted(path.name for path in folder.iterdir()) == ["rom_core.gds", "rom_core.spice"]
