@@ -4,20 +4,13 @@ sevrow fixed-tap read: words 0 to 31 at 20 MHz with the tap held by the bench an
 
 * tap set by the bench, given as .param tap0..tap2 (0 or 1) ahead of this deck
 
-* supplies: macro and bench drivers and loads
+* supply: macro
 vdd vdd 0 pwl(0 0 50n {vdd})
-vddb vddb 0 pwl(0 0 50n {vdd})
-
-* vref 250 mV below the supply, through 500 ohm with 200 fF
-vref vrefs 0 pwl(0 0 50n {vdd-0.25})
-rref vrefs vref 500
-cref vref 0 200f
+.include $ROOT/benches/fixture.inc
 
 * clock 20 MHz, first rise at 100 ns; reset released at 90 ns
-vclk clksrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
-xbclk clksrc 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+vclk clkin 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
 vrst rstsrc 0 pwl(0 0 90n 0 90.2n {vdd})
-xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 
 * address counter, bit k toggles on the falling edge before rise 2^k, so rise n reads word n mod 32
 va0 as0 0 pulse(0 {vdd} 125n 0.2n 0.2n 49.8n 100n)
@@ -43,40 +36,6 @@ xbt2 ts2 0 0 vddb vddb tap2 sky130_fd_sc_hd__buf_2
 
 xdut clk rst_n low a0 a1 a2 a3 a4 cal low low low low low tap0 tap1 tap2 vref
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
-
-* dout loads: one inv_1 and 10 fF of wire each
-xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1
-cl0 dout0 0 10f
-xl1 dout1 0 0 vddb vddb nl1 sky130_fd_sc_hd__inv_1
-cl1 dout1 0 10f
-xl2 dout2 0 0 vddb vddb nl2 sky130_fd_sc_hd__inv_1
-cl2 dout2 0 10f
-xl3 dout3 0 0 vddb vddb nl3 sky130_fd_sc_hd__inv_1
-cl3 dout3 0 10f
-xl4 dout4 0 0 vddb vddb nl4 sky130_fd_sc_hd__inv_1
-cl4 dout4 0 10f
-xl5 dout5 0 0 vddb vddb nl5 sky130_fd_sc_hd__inv_1
-cl5 dout5 0 10f
-xl6 dout6 0 0 vddb vddb nl6 sky130_fd_sc_hd__inv_1
-cl6 dout6 0 10f
-xl7 dout7 0 0 vddb vddb nl7 sky130_fd_sc_hd__inv_1
-cl7 dout7 0 10f
-xl8 dout8 0 0 vddb vddb nl8 sky130_fd_sc_hd__inv_1
-cl8 dout8 0 10f
-xl9 dout9 0 0 vddb vddb nl9 sky130_fd_sc_hd__inv_1
-cl9 dout9 0 10f
-xl10 dout10 0 0 vddb vddb nl10 sky130_fd_sc_hd__inv_1
-cl10 dout10 0 10f
-xl11 dout11 0 0 vddb vddb nl11 sky130_fd_sc_hd__inv_1
-cl11 dout11 0 10f
-xl12 dout12 0 0 vddb vddb nl12 sky130_fd_sc_hd__inv_1
-cl12 dout12 0 10f
-xl13 dout13 0 0 vddb vddb nl13 sky130_fd_sc_hd__inv_1
-cl13 dout13 0 10f
-xl14 dout14 0 0 vddb vddb nl14 sky130_fd_sc_hd__inv_1
-cl14 dout14 0 10f
-xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
-cl15 dout15 0 10f
 
 .save v(vdd) v(clk) v(rst_n) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.xparts.sae)
 + v(dout0) v(xdut.xparts.bl0) v(xdut.xparts.xs0.ref) v(dout1) v(xdut.xparts.bl1) v(xdut.xparts.xs1.ref) v(dout2) v(xdut.xparts.bl2) v(xdut.xparts.xs2.ref) v(dout3) v(xdut.xparts.bl3) v(xdut.xparts.xs3.ref) v(dout4) v(xdut.xparts.bl4) v(xdut.xparts.xs4.ref) v(dout5) v(xdut.xparts.bl5) v(xdut.xparts.xs5.ref) v(dout6) v(xdut.xparts.bl6) v(xdut.xparts.xs6.ref) v(dout7) v(xdut.xparts.bl7) v(xdut.xparts.xs7.ref) v(dout8) v(xdut.xparts.bl8) v(xdut.xparts.xs8.ref) v(dout9) v(xdut.xparts.bl9) v(xdut.xparts.xs9.ref) v(dout10) v(xdut.xparts.bl10) v(xdut.xparts.xs10.ref) v(dout11) v(xdut.xparts.bl11) v(xdut.xparts.xs11.ref) v(dout12) v(xdut.xparts.bl12) v(xdut.xparts.xs12.ref) v(dout13) v(xdut.xparts.bl13) v(xdut.xparts.xs13.ref) v(dout14) v(xdut.xparts.bl14) v(xdut.xparts.xs14.ref) v(dout15) v(xdut.xparts.bl15) v(xdut.xparts.xs15.ref)

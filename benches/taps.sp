@@ -3,16 +3,11 @@ sevrow tap bench: bitline swing at sense-enable for each of the eight taps, read
 .include $ROOT/spice/sevrow.spice
 
 vdd vdd 0 pwl(0 0 50n {vdd})
-vddb vddb 0 pwl(0 0 50n {vdd})
-vref vrefs 0 pwl(0 0 50n {vdd-0.25})
-rref vrefs vref 500
-cref vref 0 200f
+.include $ROOT/benches/fixture.inc
 
 * clock 20 MHz, first rise at 100 ns; reset released at 90 ns
-vclk clksrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
-xbclk clksrc 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+vclk clkin 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n)
 vrst rstsrc 0 pwl(0 0 90n 0 90.2n {vdd})
-xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 
 * tap counter, moves on the falling edge before each read: rise n reads at tap n
 vt0 ts0 0 pulse(0 {vdd} 125n 0.2n 0.2n 49.8n 100n)
@@ -26,38 +21,6 @@ xbt2 ts2 0 0 vddb vddb tap2 sky130_fd_sc_hd__buf_2
 vlow low 0 0
 xdut clk rst_n low low low low low low low low low low low low tap0 tap1 tap2 vref
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clkg vdd 0 sevrow
-xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1
-cl0 dout0 0 10f
-xl1 dout1 0 0 vddb vddb nl1 sky130_fd_sc_hd__inv_1
-cl1 dout1 0 10f
-xl2 dout2 0 0 vddb vddb nl2 sky130_fd_sc_hd__inv_1
-cl2 dout2 0 10f
-xl3 dout3 0 0 vddb vddb nl3 sky130_fd_sc_hd__inv_1
-cl3 dout3 0 10f
-xl4 dout4 0 0 vddb vddb nl4 sky130_fd_sc_hd__inv_1
-cl4 dout4 0 10f
-xl5 dout5 0 0 vddb vddb nl5 sky130_fd_sc_hd__inv_1
-cl5 dout5 0 10f
-xl6 dout6 0 0 vddb vddb nl6 sky130_fd_sc_hd__inv_1
-cl6 dout6 0 10f
-xl7 dout7 0 0 vddb vddb nl7 sky130_fd_sc_hd__inv_1
-cl7 dout7 0 10f
-xl8 dout8 0 0 vddb vddb nl8 sky130_fd_sc_hd__inv_1
-cl8 dout8 0 10f
-xl9 dout9 0 0 vddb vddb nl9 sky130_fd_sc_hd__inv_1
-cl9 dout9 0 10f
-xl10 dout10 0 0 vddb vddb nl10 sky130_fd_sc_hd__inv_1
-cl10 dout10 0 10f
-xl11 dout11 0 0 vddb vddb nl11 sky130_fd_sc_hd__inv_1
-cl11 dout11 0 10f
-xl12 dout12 0 0 vddb vddb nl12 sky130_fd_sc_hd__inv_1
-cl12 dout12 0 10f
-xl13 dout13 0 0 vddb vddb nl13 sky130_fd_sc_hd__inv_1
-cl13 dout13 0 10f
-xl14 dout14 0 0 vddb vddb nl14 sky130_fd_sc_hd__inv_1
-cl14 dout14 0 10f
-xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
-cl15 dout15 0 10f
 
 * cell current at vgs = vds = vdd
 vicell vdd cdrain 0
