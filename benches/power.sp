@@ -5,7 +5,7 @@ sevrow power bench: calibration at 20 MHz, then words 0 to 31 in order at 1 MHz
 .include $ROOT/benches/ctrl_cosim.inc
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevrow_ctrl.vvp"] delay={ctrl_output_delay}
 
-* supplies: the macro's parts, controller, bench drivers and loads
+* supplies: the macro's parts and the controller
 vdd vdd 0 pwl(0 0 50n {vdd})
 vddsl vdd_sl 0 pwl(0 0 50n {vdd})
 vddwl vdd_wl 0 pwl(0 0 50n {vdd})
@@ -14,12 +14,7 @@ vdden vdd_en 0 pwl(0 0 50n {vdd})
 vddbl vdd_bl 0 pwl(0 0 50n {vdd})
 vddsense vdd_sense 0 pwl(0 0 50n {vdd})
 vddl vddl 0 pwl(0 0 50n {vdd})
-vddb vddb 0 pwl(0 0 50n {vdd})
-
-* vref 250 mV below the supply, through 500 ohm with 200 fF
-vref vrefs 0 pwl(0 0 50n {vdd-0.25})
-rref vrefs vref 500
-cref vref 0 200f
+.include $ROOT/benches/fixture.inc
 
 * clock
 * The 20 MHz calibration clock stops at the falling edge on which READY rises, so every read after
@@ -28,12 +23,10 @@ cref vref 0 200f
 vfast fastsrc 0 pulse(0 {vdd} 100n 0.2n 0.2n 24.8n 50n 40)
 vslow slowsrc 0 pulse(0 {vdd} 2200n 0.2n 0.2n 499.8n 1000n)
 xgate ready fastsrc 0 0 vddb vddb fastgated sky130_fd_sc_hd__and2b_1
-xmerge fastgated slowsrc 0 0 vddb vddb clk0 sky130_fd_sc_hd__or2_1
-xbclk clk0 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+xmerge fastgated slowsrc 0 0 vddb vddb clkin sky130_fd_sc_hd__or2_1
 
 * reset released at 190 ns, pd low throughout
 vrst rstsrc 0 pwl(0 0 190n 0 190.2n {vdd})
-xbrst rstsrc 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 vpd pdsrc 0 0
 xbpd pdsrc 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
 
@@ -58,41 +51,7 @@ xdut clk rst_n pd a0 a1 a2 a3 a4 cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 vref
 xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault vddl 0 ctrl_cosim
 
-* dout loads: one inv_1 and 10 fF of wire each
-xl0 dout0 0 0 vddb vddb nl0 sky130_fd_sc_hd__inv_1
-cl0 dout0 0 10f
-xl1 dout1 0 0 vddb vddb nl1 sky130_fd_sc_hd__inv_1
-cl1 dout1 0 10f
-xl2 dout2 0 0 vddb vddb nl2 sky130_fd_sc_hd__inv_1
-cl2 dout2 0 10f
-xl3 dout3 0 0 vddb vddb nl3 sky130_fd_sc_hd__inv_1
-cl3 dout3 0 10f
-xl4 dout4 0 0 vddb vddb nl4 sky130_fd_sc_hd__inv_1
-cl4 dout4 0 10f
-xl5 dout5 0 0 vddb vddb nl5 sky130_fd_sc_hd__inv_1
-cl5 dout5 0 10f
-xl6 dout6 0 0 vddb vddb nl6 sky130_fd_sc_hd__inv_1
-cl6 dout6 0 10f
-xl7 dout7 0 0 vddb vddb nl7 sky130_fd_sc_hd__inv_1
-cl7 dout7 0 10f
-xl8 dout8 0 0 vddb vddb nl8 sky130_fd_sc_hd__inv_1
-cl8 dout8 0 10f
-xl9 dout9 0 0 vddb vddb nl9 sky130_fd_sc_hd__inv_1
-cl9 dout9 0 10f
-xl10 dout10 0 0 vddb vddb nl10 sky130_fd_sc_hd__inv_1
-cl10 dout10 0 10f
-xl11 dout11 0 0 vddb vddb nl11 sky130_fd_sc_hd__inv_1
-cl11 dout11 0 10f
-xl12 dout12 0 0 vddb vddb nl12 sky130_fd_sc_hd__inv_1
-cl12 dout12 0 10f
-xl13 dout13 0 0 vddb vddb nl13 sky130_fd_sc_hd__inv_1
-cl13 dout13 0 10f
-xl14 dout14 0 0 vddb vddb nl14 sky130_fd_sc_hd__inv_1
-cl14 dout14 0 10f
-xl15 dout15 0 0 vddb vddb nl15 sky130_fd_sc_hd__inv_1
-cl15 dout15 0 10f
-
-.save v(vdd) i(vdd) i(vddsl) i(vddwl) i(vddrep) i(vdden) i(vddbl) i(vddsense) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
+.save v(vdd) v(vrefs) i(vref) i(vdd) i(vddsl) i(vddwl) i(vddrep) i(vdden) i(vddbl) i(vddsense) v(clk) v(rst_n) v(pd) v(ready) v(fault) v(tap2) v(tap1) v(tap0) v(a4) v(a3) v(a2) v(a1) v(a0) v(xdut.sae)
 + v(dout0) v(xdut.bl0) v(xdut.xs0.ref) v(dout1) v(xdut.bl1) v(xdut.xs1.ref) v(dout2) v(xdut.bl2) v(xdut.xs2.ref) v(dout3) v(xdut.bl3) v(xdut.xs3.ref) v(dout4) v(xdut.bl4) v(xdut.xs4.ref) v(dout5) v(xdut.bl5) v(xdut.xs5.ref) v(dout6) v(xdut.bl6) v(xdut.xs6.ref) v(dout7) v(xdut.bl7) v(xdut.xs7.ref) v(dout8) v(xdut.bl8) v(xdut.xs8.ref) v(dout9) v(xdut.bl9) v(xdut.xs9.ref) v(dout10) v(xdut.bl10) v(xdut.xs10.ref) v(dout11) v(xdut.bl11) v(xdut.xs11.ref) v(dout12) v(xdut.bl12) v(xdut.xs12.ref) v(dout13) v(xdut.bl13) v(xdut.xs13.ref) v(dout14) v(xdut.bl14) v(xdut.xs14.ref) v(dout15) v(xdut.bl15) v(xdut.xs15.ref)
 + v(xdut.xs0.outp) v(xdut.xs0.outn) v(xdut.xs1.outp) v(xdut.xs1.outn) v(xdut.xs2.outp) v(xdut.xs2.outn) v(xdut.xs3.outp) v(xdut.xs3.outn) v(xdut.xs4.outp) v(xdut.xs4.outn) v(xdut.xs5.outp) v(xdut.xs5.outn) v(xdut.xs6.outp) v(xdut.xs6.outn) v(xdut.xs7.outp) v(xdut.xs7.outn) v(xdut.xs8.outp) v(xdut.xs8.outn) v(xdut.xs9.outp) v(xdut.xs9.outn) v(xdut.xs10.outp) v(xdut.xs10.outn) v(xdut.xs11.outp) v(xdut.xs11.outn) v(xdut.xs12.outp) v(xdut.xs12.outn) v(xdut.xs13.outp) v(xdut.xs13.outn) v(xdut.xs14.outp) v(xdut.xs14.outn) v(xdut.xs15.outp) v(xdut.xs15.outn)
 
@@ -105,13 +64,16 @@ set num_threads=1
 * 10 ns steps in the idle stretches, breakpoints refine the edges
 tran 0.05n 34200n 0 10n uic
 
-* macro supplies only, over exactly 32 periods of the 1 MHz clock
+* macro supplies and vref, over exactly 32 periods of the 1 MHz clock
 let etotal = 0
 foreach part vdd vddsl vddwl vddrep vdden vddbl vddsense
   let p_$part = -v(vdd) * i($part)
   meas tran e_$part integ p_$part from=2200n to=34200n
   let etotal = etotal + e_$part
 end
+let p_vref = -v(vrefs) * i(vref)
+meas tran e_vref integ p_vref from=2200n to=34200n
+let etotal = etotal + e_vref
 let avg_uw = etotal / 32u * 1e6
 let energy_pj = etotal / 32 * 1e12
 echo "avg_uw = $&avg_uw"
@@ -132,6 +94,14 @@ let part_pj = e_vddbl / 32 * 1e12
 echo "energy_bitlines_pj = $&part_pj"
 let part_pj = e_vddsense / 32 * 1e12
 echo "energy_sense_pj = $&part_pj"
+let part_pj = e_vref / 32 * 1e12
+echo "energy_vref_pj = $&part_pj"
+
+* leakage between reads: pd low and clk low, after the last read's source lines have settled
+let i_macro = -(i(vdd) + i(vddsl) + i(vddwl) + i(vddrep) + i(vdden) + i(vddbl) + i(vddsense) + i(vref))
+meas tran q_idle integ i_macro from=33750n to=34150n
+let idle_ua = q_idle / 400n * 1e6
+echo "idle_ua = $&idle_ua"
 
 let sae = v(xdut.sae)
 let dout0 = v(dout0)
