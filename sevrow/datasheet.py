@@ -130,6 +130,7 @@ ENERGY = [
     ("energy_bitlines_pj", "Bitlines, from the precharge columns"),
     ("energy_sense_pj", "Sense latches and DOUT drivers"),
     ("energy_rest_pj", "Clock gate, read-timer logic and address latches"),
+    ("energy_vref_pj", "VREF source, into the sampled references"),
 ]
 # the parts are separate supply branches of one run, so they must add up to the total
 ENERGY_TOLERANCE = 0.01
@@ -885,13 +886,13 @@ def design_text():
 
 
 def worst_over(sources, figure):
-    """Largest value over the corners at which the figure's bench runs, with its corner and run."""
+    """Largest value over the corners and mismatch samples at which the figure's bench runs, with where and run."""
     found = []
-    for corner, _ in sources.expected(figure, False):
-        value, run = sources.value(figure, corner)
+    for corner, sample in sources.expected(figure, False) + sources.expected(figure, True):
+        value, run = sources.value(figure, corner, sample)
         if isinstance(value, Open):
             raise DatasheetError(f"{figure} is open: {value.reason}")
-        found.append((value, corner, run))
+        found.append((value, corner if sample is None else f"{corner} sample {sample}", run))
     if not found:
         raise DatasheetError(f"no corner is expected for {figure}")
     return max(found, key=lambda item: item[0])
@@ -905,7 +906,8 @@ def timing_table(sources, document):
                                         ("Calibration, RST_N release to READY", "read.cal_cycles", 0, "cycles")):
         try:
             value, corner, run = worst_over(sources, figure)
-            rows.append([label, "", f"{value:.{digits}f}", unit, f"worst over the corners, at {corner} ({run.tag})"])
+            rows.append([label, "", f"{value:.{digits}f}", unit,
+                         f"worst over the corners and mismatch samples, at {corner} ({run.tag})"])
         except DatasheetError as error:
             rows.append([label, "", document.missing(error), unit, ""])
     return markdown_table(["Parameter", "Min", "Max", "Unit", "Condition"], rows)
@@ -916,18 +918,22 @@ def energy(sources):
     points = sources.expected(figure, False)
     if not points:
         raise DatasheetError("no power run is expected: no row uses the power bench")
-    corner = points[0][0]
-    total, run = sources.value(figure, corner)
-    if isinstance(total, Open):
-        raise DatasheetError(f"power at {corner} is open: {total.reason}")
-    parts = [(label, printed(run.point("power", corner), name)) for name, label in ENERGY]
-    added = sum(value for _, value in parts)
-    if abs(added - total) > ENERGY_TOLERANCE * abs(total):
-        raise DatasheetError(f"the energy parts add up to {added:.3f} pJ against energy_pj = {total:.3f} pJ")
-    table = markdown_table(["Part", "Energy per read, pJ"],
-                           [[label, f"{value:.2f}"] for label, value in parts] + [["Total", f"{total:.2f}"]])
-    return [f"Energy per read at {corner}, reading words 0 to 31 in order at 1 MHz, split by the supply branch of "
-            f"each part in the power bench ({run.tag}).", "", table]
+    columns = []
+    for corner, _ in points:
+        total, run = sources.value(figure, corner)
+        if isinstance(total, Open):
+            raise DatasheetError(f"power at {corner} is open: {total.reason}")
+        parts = [printed(run.point("power", corner), name) for name, _ in ENERGY]
+        if abs(sum(parts) - total) > ENERGY_TOLERANCE * abs(total):
+            raise DatasheetError(f"the energy parts at {corner} add up to {sum(parts):.3f} pJ "
+                                 f"against energy_pj = {total:.3f} pJ")
+        columns.append((corner, parts, total, run))
+    body = [[label, *(f"{parts[number]:.2f}" for _, parts, _, _ in columns)] for number, (_, label) in enumerate(ENERGY)]
+    body.append(["Total", *(f"{total:.2f}" for _, _, total, _ in columns)])
+    table = markdown_table(["Part", *(f"{corner}, pJ" for corner, _, _, _ in columns)], body)
+    runs = ", ".join(dict.fromkeys(run.tag for _, _, _, run in columns))
+    return [f"Energy per read, reading words 0 to 31 in order at 1 MHz, split by the supply branch of each part in "
+            f"the power bench ({runs}). The VREF source's energy is counted in the total.", "", table]
 
 
 def core(sources, out, document):

@@ -293,9 +293,12 @@ def test_energy_parts_must_add_up(tmp_path, config):
     parts = {name: 1.0 for name, _ in datasheet.ENERGY}
     rows = VALUES + [("power", "tt", "7.0")]
     rows.remove(("power", "tt", "7.3123"))
-    sources = sources_of(tmp_path, config, rows=rows, printed={"tt": {**parts, "energy_pj": 7.0}})
+    total = float(len(datasheet.ENERGY))
+    rows = [(bench, where, str(total) if bench == "power" else value) for bench, where, value in rows]
+    sources = sources_of(tmp_path, config, rows=rows, printed={"tt": {**parts, "energy_pj": total}})
     lines = datasheet.energy(sources)
-    assert "| Total | 7.00 |" in lines[2]
+    assert f"| Total | {total:.2f} |" in lines[2]
+    assert "| VREF source, into the sampled references | 1.00 |" in lines[2]
 
     (tmp_path / "run" / "spec" / "power" / "tt" / "post.log").write_text(
         "".join(f"{name} = {value}\n" for name, value in {**parts, "energy_pj": 14.0}.items()))
@@ -516,3 +519,18 @@ def test_open_cases_garbled_or_missing_fails(tmp_path, text):
     else:
         with pytest.raises(datasheet.DatasheetError, match="no such file"):
             datasheet.open_cases(pending)
+
+
+def test_timing_maximum_covers_the_mismatch_samples(tmp_path, config):
+    sources = sources_of(tmp_path, config, printed=ACCESS)
+    rows = table_lines(datasheet.timing_table(sources, Document(sources)))
+    access = next(row for row in rows if row.startswith("| Access time"))
+    assert "| 7.08 | ns |" in access and "at ss_hot sample 2" in access
+
+
+def test_timing_maximum_in_either_order(tmp_path, config):
+    printed = {**ACCESS, "ss_hot_sample_1": {"access_ns": 7.08}, "ss_hot_sample_2": {"access_ns": 6.9}}
+    sources = sources_of(tmp_path, config, printed=printed)
+    rows = table_lines(datasheet.timing_table(sources, Document(sources)))
+    access = next(row for row in rows if row.startswith("| Access time"))
+    assert "| 7.08 | ns |" in access and "at ss_hot sample 1" in access
