@@ -10,7 +10,7 @@ FLOW_SOURCES := rtl/sevrow_ctrl.sv flow/config.mk flow/constraint.sdc flow/final
 # the controller's pins in the order of the benches' instances
 CTRL_PINS := clk rst_n pd $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,dout$(bit)) cal ca0 ca1 ca2 ca3 ca4 tap0 tap1 tap2 ready fault VDD VSS
 
-.PHONY: rom rtl flow test check typical corners crossings layout model datasheet clean
+.PHONY: rom rtl flow test check typical corners crossings controller layout model datasheet clean
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -72,6 +72,11 @@ crossings: rom rtl flow
 	done; \
 	signoff sim $(CONFIG) read --corner ff_hot --samples 8 --out build/crossings/read_ff_hot_mismatch || status=1; \
 	exit $$status
+
+# outside CI: the power bench at tt with the controller's routed cells in place of its co-simulation,
+# for the controller's energy per read beside the macro's
+controller: rom rtl flow
+	signoff sim benches/controller.toml controller --corner tt --samples 0 --out build/controller
 
 # the model bench at each corner, one after another, then the error probability against tap and supply
 # and the spread of the calibrated tap; build/model/error_probability.png for the datasheet
