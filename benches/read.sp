@@ -48,7 +48,9 @@ xctrl clkg rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 
 
 * gear: trapezoidal integration rings on the latch nodes
 * klu gives the same figures as the default solver in less time
-.option method=gear klu
+* The xspice devices force trtol to 1. xtrtol=2 moved min_mv by 0.37 and 0.51 mV and access_ns by
+* 1.0 and 6.2 ps at tt and ss_hot against trtol 1, for a fifth less cpu.
+.option method=gear klu xtrtol=2
 
 .control
 set num_threads=1
