@@ -280,3 +280,13 @@ Datasheet refused the runs of a clean clone
 -------------------------------------------
 
 On a clean clone, ``make datasheet`` after ``make check`` and ``make model`` wrote nothing (2026-12-25, commit 756543a). ``make model`` runs ``make rom`` first, which drew build/gds/rom_core.gds again with the current time in its GDSII header, so the drawing no longer matched the one that the sign-off runs had read. The tests had also left ``__pycache__`` folders under benches/, which git counted as changes to the model runs' inputs. The drawing now carries a fixed timestamp, so the same table draws the same bytes (tests/test_layout.py), and git ignores ``__pycache__``.
+
+Bench fixture moved figures that no row judges
+----------------------------------------------
+
+Moving the bench supplies, the VREF network, the clock and reset drivers and the DOUT loads of the whole-circuit decks into benches/fixture.inc changes the order of elements in the flattened netlist, and with it the rounding of the Newton iterates inside reltol. On the same netlists at tt (``signoff sim``, 2026-12-25) the power bench and the standby bench at ff_hot gave every figure to the last digit, and so did every judged figure of the read bench (access_ns 3.7416, min_mv 228.84, calibration 6 cycles at tap 1) and of the taps bench (tap-0 swing 147.52 mV, steps 276.45 to 294.59 mV, t_post 307.4 ps). The read bench's swing_mv moved from 470.93 to 470.76 mV and decide_mv from 155.80 to 155.79 mV, and the taps bench's unjudged taps 5 to 7 moved by up to 4.8 mV. No order of a single include keeps every deck's element order, because the clock and reset drivers sit between sources that differ from deck to deck. The decks with the fixture are the reference for every later comparison.
+
+Tolerances tried for the two-core CI
+------------------------------------
+
+The read bench at tt on the decks with the fixture (``signoff sim``, 2026-12-25) took 329 s. With ``xtrtol=2`` it took 261 s and moved min_mv by 0.37 mV and access_ns by 1.0 ps, and at ss_hot it took 224 s against 297 s and moved min_mv by 0.51 mV and access_ns by 6.2 ps, within 2 mV and 10 ps. ``xtrtol=2 reltol=2e-3`` took 194 s at tt but moved min_mv by 2.52 mV, so it was not kept. On the power bench at tt ``xtrtol=2`` saved only 7% (297 s against 321 s) and moved the energy per read by 0.011 pJ, so the power bench keeps trtol 1. The read and modes benches run at ``xtrtol=2``.
