@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 RUNS = ["build/signoff/sevrow", "build/signoff/rom_core"]
 MODEL_FOLDER = "build/model"
+CONTROLLER_FOLDER = "build/controller"
 GDS = "build/gds/rom_core.gds"
 # a pending row changes a run's verdict but no figure, so editing it later leaves the runs current
 PENDING = "signoff/pending"
@@ -936,6 +937,22 @@ def energy(sources):
             f"the power bench ({runs}). The VREF source's energy is counted in the total.", "", table]
 
 
+def controller_energy(run):
+    value = printed(run.path.parent, "controller_pj")
+    macro = printed(run.path.parent, "energy_pj")
+    return [f"The controller draws {value:.2f} pJ per read at tt on its routed hd cells (`make controller`, {run.tag}), "
+            f"in a copy of the power bench that simulates those cells in place of the co-simulation, where the macro "
+            f"drew {macro:.2f} pJ. The specification leaves the calibration logic out of the power rows, so the "
+            f"controller's energy is given here beside the total and is not a part of it."]
+
+
+def controller_run(folder):
+    path = Path(folder) / "spec" / "controller" / "tt" / "command.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; make controller writes it")
+    return ModelRun(path)
+
+
 def core(sources, out, document):
     gds = ROOT / GDS
     if not gds.is_file():
@@ -1080,7 +1097,7 @@ def write(sources, model_folder, out, draft=False, module=None):
     return problems
 
 
-def compose(sources, model_folder, out, module):
+def compose(sources, model_folder, out, module, controller_folder=ROOT / CONTROLLER_FOLDER):
     document = Document(sources)
     corners = corners_of(sources)
 
@@ -1099,6 +1116,14 @@ def compose(sources, model_folder, out, module):
              "stands in signoff/pending.", "",
              document.table(RESULTS, corners), "", "### Blocks", "", document.table(BLOCKS, corners), ""]
     text += section(document, "Energy per read", energy, sources)
+    controller = None
+    try:
+        controller = controller_run(controller_folder)
+        controller.tag = f"R{len(sources.runs) + 1}"
+        text += controller_energy(controller) + [""]
+    except DatasheetError as error:
+        controller = None
+        text += [document.missing(error), ""]
     text += section(document, "Core", core, sources, out, document)
     text += section(document, "Read", read_waveforms, sources, [corner for corner in ("tt", "ss_hot")
                                                                  if corner in corners], out)
@@ -1107,7 +1132,7 @@ def compose(sources, model_folder, out, module):
     model = None
     try:
         model = Model(model_folder, corners, module)
-        for number, (_, run) in enumerate(model.corners.values(), start=len(sources.runs) + 1):
+        for number, (_, run) in enumerate(model.corners.values(), start=len(sources.runs) + 1 + bool(controller)):
             run.tag = f"R{number}"
         text += section(document, "Model", model_text, model, out)
     except DatasheetError as error:
@@ -1116,7 +1141,8 @@ def compose(sources, model_folder, out, module):
     text += ["## Rows not met", "", *unmet(sources), ""]
     text += section(document, "Other open cases", open_cases, ROOT / PENDING)
     body = []
-    for run in [*sources.runs, *([run for _, run in model.corners.values()] if model else [])]:
+    for run in [*sources.runs, *([controller] if controller else []),
+                *([run for _, run in model.corners.values()] if model else [])]:
         try:
             commit = run.commit
         except DatasheetError as error:

@@ -534,3 +534,34 @@ def test_timing_maximum_in_either_order(tmp_path, config):
     rows = table_lines(datasheet.timing_table(sources, Document(sources)))
     access = next(row for row in rows if row.startswith("| Access time"))
     assert "| 7.08 | ns |" in access and "at ss_hot sample 1" in access
+
+
+def controller_folder(tmp_path, text):
+    folder = tmp_path / "controller"
+    point = folder / "spec" / "controller" / "tt"
+    point.mkdir(parents=True)
+    (folder / ".signoff").touch()
+    (point / "command.log").write_text(text)
+    return folder
+
+
+def test_controller_energy_beside_the_total(tmp_path):
+    run = datasheet.controller_run(controller_folder(tmp_path, "controller_pj = 0.63979\nenergy_pj = 4.2178\n"))
+    run.tag = "R3"
+    line = datasheet.controller_energy(run)[0]
+    assert "draws 0.64 pJ per read" in line and "(`make controller`, R3)" in line and "drew 4.22 pJ" in line
+
+
+@pytest.mark.parametrize("text, message", [
+    ("energy_pj = 4.2178\n", "no controller_pj"),
+    ("controller_pj = low\nenergy_pj = 4.2178\n", "not a number"),
+])
+def test_controller_energy_missing_or_garbled_fails(tmp_path, text, message):
+    run = datasheet.controller_run(controller_folder(tmp_path, text))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.controller_energy(run)
+
+
+def test_controller_run_must_exist(tmp_path):
+    with pytest.raises(DatasheetError, match="make controller writes it"):
+        datasheet.controller_run(tmp_path / "absent")
