@@ -10,21 +10,21 @@ xcinr inr vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ kickback common-mode an
 xckick inl sae sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ sets the input
 
 * strongarm, a copy of the sense latch's
-xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as sense latch
-xmleft left inl tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ as sense latch
-xmright right inr tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ as sense latch
+xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as sense latch
+xmleft left inl tail vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 nf=2 ad=0.5438 as=0.8156 pd=4.33 ps=6.495 $ as sense latch
+xmright right inr tail vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 nf=2 ad=0.5438 as=0.8156 pd=4.33 ps=6.495 $ as sense latch
 xmlatchln outp outn left vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as sense latch
 xmlatchrn outn outp right vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as sense latch
-xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as sense latch
-xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as sense latch
-xmneutl left inr left vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as sense latch
-xmneutr right inl right vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as sense latch
+xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as sense latch
+xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as sense latch
+xmneutl left inr left vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as sense latch
+xmneutr right inl right vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as sense latch
 
 * slow-down
 * extra load on both outputs makes this latch slower than any sense latch deciding on 90 mV or more,
 * so done never ends a read early, yet its own input keeps the delay bounded
-xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about 15 fF, sets the margin
-xcloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about 15 fF, sets the margin
+xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 11 fF, sets the margin
+xcloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 11 fF, sets the margin
 
 * reset
 xmresetop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as sense latch

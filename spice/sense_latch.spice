@@ -6,18 +6,19 @@ xmsample ref pchb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ 26.4 fF typical, the drawn bitline less this latch
 
 * strongarm
-xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ slower fall raises the pair's gain over the latch nfets, 0.8 ns at ss_cold
-xmleft left bl tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ area for offset sigma, two fingers on one drain
-xmright right ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ area for offset sigma, two fingers on one drain
-xmlatchln outp outn left vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ regeneration gain
-xmlatchrn outn outp right vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ regeneration gain
-xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, off until the outputs split
-xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, off until the outputs split
+* the pair is drawn left, left, right, right with one tail diffusion shared in the middle
+xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ slow fall for pair gain over the latch nfets, 0.7 ns at ss_cold
+xmleft left bl tail vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 nf=2 ad=0.5438 as=0.8156 pd=4.33 ps=6.495 $ area for offset sigma, narrow for less drain and tail junction
+xmright right ref tail vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.4 nf=2 ad=0.5438 as=0.8156 pd=4.33 ps=6.495 $ area for offset sigma, narrow for less drain and tail junction
+xmlatchln outp outn left vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ area for offset sigma
+xmlatchrn outn outp right vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ area for offset sigma
+xmlatchlp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off until the outputs split
+xmlatchrp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off until the outputs split
 
 * kickback neutralisers
 * each input also sees the far drain node, so the winning side's early fall pulls both inputs down alike
-xmneutl left ref left vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pair length, takes about 13 mV off a '1' droop at ss_cold
-xmneutr right bl right vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pair length, takes about 13 mV off a '1' droop at ss_cold
+xmneutl left ref left vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the '1' droop under 80 mV at ss_cold
+xmneutr right bl right vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the '1' droop under 80 mV at ss_cold
 
 * reset
 xmresetop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, long precharge
@@ -36,6 +37,6 @@ xmresetqn qb q resetmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xmresetfn resetmid outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on outn
 
 * output driver
-xmoutn dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ inv_1 and 10 fF
-xmoutp dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet
+xmoutn dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, inv_1 and 10 fF have time to spare
+xmoutp dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, l = 0.25 for leakage while dout is low
 .ends
