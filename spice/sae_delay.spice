@@ -4,13 +4,14 @@
 * replica word line
 * wl_row of row_decoder at full size on four cells, so it leads a full row by about 0.25 ns at ss_cold: scaled to 4/16 it
 * rose 0.2 ns after a light row, and with the slow trip-to-sae path below tap 0 passed calibration at ss_cold
+* every device must match wl_row, so that this copy rises and falls with a table row
 xmwn1 rwlb wlen rn1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
 xmwn2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
 xmwn3 rn2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xmwp1 rwlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xmwp2 rwlb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xmwp3 rwlb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xmwdn rwl rwlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmwp1 rwlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
+xmwp2 rwlb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwp3 rwlb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwdn rwl rwlb vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmwdp rwl rwlb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwrwl rwl vss 2f
 
