@@ -2,8 +2,9 @@
 .subckt sae_delay wlen arm tap0 tap1 tap2 pchb pd vref sae done vdd vdde vss
 
 * replica word line
-* wl_row of row_decoder at full size on four cells, so it leads a full row by about 0.25 ns at ss_cold: scaled to 4/16 it
-* rose 0.2 ns after a light row, and with the slow trip-to-sae path below tap 0 passed calibration at ss_cold
+* wl_row of row_decoder at full size on four cells, so it leads row 0 by about 40 ps at tt and the all-'0' row by
+* 0.1 ns at ss_hot: scaled to 4/16 it rose 0.2 ns after a light row, and with the slow trip-to-sae path below tap 0
+* passed calibration at ss_cold
 * every device must match wl_row, so that this copy rises and falls with a table row
 xmwn1 rwlb wlen rn1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
 xmwn2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
