@@ -11,7 +11,7 @@ xbwlen runs 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_2
 xbpchb runs 0 0 vdd vdd pchb sky130_fd_sc_hd__buf_4
 * the replica word line's nand3 input, which loads wlen in the macro
 xlwlenn 0 wlen 0 0 sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xlwlenp vdd wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xlwlenp vdd wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
 
 * row 15: word 30, then word 31
 vlow low 0 0
