@@ -141,7 +141,7 @@ xiarn armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xiarp armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenn1 en armb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn2 en sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp1 enp armb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ off between reads: l=0.2 leaks 1 nA/um at ff_hot, w for the old drive
+xenp1 enp armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenp2 en sae enp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xebn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -179,17 +179,8 @@ xop3 op2 sae vdde vdde sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.5
 * sae drives 17 latch clocks and 15 fF of wire, about 110 fF
 xmbn2 sae saeb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp2 sae saeb vde vdde sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* header on only while precharge is off and pd is low: the l=0.15 driver pfet, off between reads with
-* full vds, leaks about 4.5 uA at ff_hot, and an l=0.2 driver of the same drive loads saeb enough to
-* lengthen t_post; the header's gate charge costs about 0.3 pJ a read at tt instead
-xmbh vde hg vdde vdde sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* header gate: nand of pchb and pd low, about 90 fF; pchb rises with arm, long before sae at tap 0
-xhgi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhgip pdb pd vdde vdde sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhgn1 hg pchb hgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on pchb
-xhgn2 hgn pdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhgp1 hg pchb vdde vdde sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ turns the header off after the read, not timed
-xhgp2 hg pdb vdde vdde sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* header off in power-down: the l=0.15 driver pfet alone leaks about 5 uA at ff_hot
+xmbh vde pd vdde vdde sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cwsae sae vss 15f
 
 * dummy latch ends the read
