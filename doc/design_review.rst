@@ -173,3 +173,73 @@ The first cut was read against its netlists, waveforms, sign-off report and pend
      - low
      - The replica word line carries four cell gates. Its driver stays the full decoder driver, because a driver scaled to 4/16 lagged row 0 by 0.2 ns and let tap 0 pass at ss_cold (failure notes).
      - power bench, energy_replica_pj.
+
+Review of the finished specification
+------------------------------------
+
+The finished specification was read as a designer would at a design review: the netlists of the replica, the sense latch, the timer and the decoder, the sign-off report and run folders of a clean-clone CI run, one read's waveforms at tt, the pending list and the encoder's handling of bad tables. The energy per read was the main subject, because it is what the macro sells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - At tt the word line stays on about 1 ns after SAE, so a '0' bitline swings 1.35 V where the decision needed 0.7 V.
+     - medium
+     - FIX_U1
+     - power bench, energy by part (README, before and after); read bench rows at every corner and with mismatch.
+   * - U2
+     - Energy per read is 7.31 pJ against the specification's 5 uW stretch row, and 5.42 pJ of it is timing and sensing.
+     - high
+     - Energy by part against a budget, and a row of the project's own, energy_pj, at most 4.5 pJ at tt with the VREF source counted.
+     - power bench, row energy_pj (STATUS_U2).
+   * - U3
+     - The power figure left out the VREF source's energy, and the co-simulated controller draws nothing although CLKG clocks it on every read.
+     - medium
+     - The power bench integrates the VREF source as a part of its own and counts it in avg_uw and energy_pj. The controller's energy per read is measured on its routed cells by ``make controller`` (benches/controller.py) and given beside the row, outside it, as the specification excludes the calibration logic.
+     - power bench, energy_vref_pj; ``make controller`` (README, datasheet).
+   * - U4
+     - The replica's comparator draws its tail and output branch from ARM until SAE, about 1.1 pJ of the replica's 1.75 pJ.
+     - medium
+     - FIX_U4
+     - power bench, energy_replica_pj; taps bench tap-0 swing and t_post at ss_cold.
+   * - U5
+     - The datasheet gave the nominal ss_hot access time as the maximum, below the worst mismatch sample.
+     - low
+     - The timing table takes the largest access time over the corners and the mismatch samples, and names the sample.
+     - tests/test_datasheet.py (largest sample in both orders); datasheet of the next clean-clone run.
+   * - U6
+     - Standby with the controller on its own supply was reported as 0.377 + 0.154 = 0.531 uA against 0.503 uA on one source.
+     - low
+     - Traced. A copy of the standby bench at ff_hot with the controller on its own source gives 0.37134 uA for the macro and 0.13149 uA for the controller, 0.50284 uA together, equal to the one-source run to the last digit. The earlier 0.377 uA is the macro-only standby figure from before the controller's cells joined the bench, so the earlier sum mixed two runs. No bench was wrong.
+     - ``signoff sim`` of the split copy and of the one-source deck at ff_hot, 2026-12-25 (README).
+   * - U7
+     - t_post and tap_ratio_min are missed after three recorded attempts each, while the rows they guard hold with room.
+     - low
+     - Both rows carry out_of_reach in signoff/sevrow.toml with the three attempts and the analysis, and stay printed as unmet with their best figures in signoff/pending.
+     - taps bench at ss_cold, tapratio bench; crosstemp rows.
+   * - U8
+     - Held-out tables read on the extracted core with mismatch: no fault found.
+     - none
+     - none
+     - held-out reads at each review.
+   * - U9
+     - A clean-clone CI pinned to two cores took 98.0 minutes against CI's 120-minute limit.
+     - high
+     - The read and modes benches run at ``xtrtol=2``, shown side by side with trtol 1 at tt and ss_hot to move min_mv by at most 0.51 mV and access_ns by at most 6.2 ps (failure notes). ``xtrtol=2`` with ``reltol=2e-3`` moved min_mv by 2.52 mV and was not kept.
+     - clean-clone ``.ci/run`` under ``taskset -c 0,1``, wall time in the README (STATUS_U9).
+   * - U10
+     - The encoder wrote the netlist before it drew the layout, so a failed drawing left a new netlist beside the old GDS.
+     - low
+     - The encoder draws the core and writes the GDS under a temporary name first, then writes the netlist, and moves the GDS into place only when both succeeded.
+     - tests/test_encode.py: a drawing that cannot import gdstk, a GDS that cannot be written and a netlist that cannot be written each leave both files as they were.
+   * - U11
+     - At ff_hot between reads, the SAE driver's l = 0.15 pfet leaks about 4.9 uA through a header that only PD turns off, so a read costs 18.3 pJ there.
+     - medium
+     - FIX_U11
+     - power bench at ff_hot in CI, rows energy_ff_hot (at most 9 pJ) and idle_leakage (at most 1 uA between reads).

@@ -106,8 +106,8 @@ xi7n th7 th7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * widths set each step near 270 mV over corners; step 1-2 spreads most (ff_hot against ss_cold), because
 * the cold bitline speeds up between 0.45 and 0.8 V of swing and the comparator fires early at ff_hot
 xc1 rbl b1 rbl rbl sky130_fd_pr__pfet_01v8 w=18.9 l=1 ad=5.48 as=5.48 pd=38.38 ps=38.38
-* c2 was 18.55 um until the sense latch's narrower pair took about 4% off c_bl, which raised step 1-2 at
-* ss_cold to 325.9 mV; 18.2 um sits between that and step 1-2 at ff_hot, 227 mV at the lower bound
+* c2 sets step 1-2, which spans 227 mV at ff_hot to 320 mV at ss_cold against 225 to 325 mV, so it moves
+* with every change to the bitline's load: at 18.55 um the sense latch's narrower pair took it to 325.9 mV
 xc2 rbl b2 rbl rbl sky130_fd_pr__pfet_01v8 w=18.2 l=1 ad=5.28 as=5.28 pd=36.98 ps=36.98
 xc3 rbl b3 rbl rbl sky130_fd_pr__pfet_01v8 w=21.6 l=1 ad=6.26 as=6.26 pd=43.78 ps=43.78
 xc4 rbl b4 rbl rbl sky130_fd_pr__pfet_01v8 w=31.5 l=1 ad=9.13 as=9.13 pd=63.58 ps=63.58
