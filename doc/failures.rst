@@ -290,3 +290,33 @@ Tolerances tried for the two-core CI
 ------------------------------------
 
 The read bench at tt on the decks with the fixture (``signoff sim``, 2026-12-25) took 329 s. With ``xtrtol=2`` it took 261 s and moved min_mv by 0.37 mV and access_ns by 1.0 ps, and at ss_hot it took 224 s against 297 s and moved min_mv by 0.51 mV and access_ns by 6.2 ps, within 2 mV and 10 ps. ``xtrtol=2 reltol=2e-3`` took 194 s at tt but moved min_mv by 2.52 mV, so it was not kept. On the power bench at tt ``xtrtol=2`` saved only 7% (297 s against 321 s) and moved the energy per read by 0.011 pJ, so the power bench keeps trtol 1. The read and modes benches run at ``xtrtol=2``.
+
+Word-line enable folded into a predecoder
+-----------------------------------------
+
+Gating the al3/al4 predecoder with WLEN, so that a read toggles one predecoded line in place of sixteen row inputs, ended the word line 0.41 to 0.45 ns after SAE at tt but cost more than it saved. The replica's word-line copy has to pass the same predecoder stage and carry its line load of four row inputs, so the enable line is paid twice: in a scratch copy of the taps deck at tt the copy rose from 266 to 432 fJ, the predecoder added 106 to 152 fJ and the WLEN line fell only from 314 to 107 fJ. The rows keep their nand3 on WLEN, and the falling edge was sized instead: a 3 um saeb pfet and 1.5 um series nfets in the WLEN nand, a 6 um WLEN pull-down, and in each row a 2.5/0.15 WLEN pfet and a 7 um driver nfet. The far end of word line 0 now falls through 10% 0.35 ns after SAE's 50% rise at tt, against 0.97 ns before, and the bitlines draw 0.55 pJ per read against 0.70 pJ (power bench at tt, ``signoff sim``, 2026-12-25). A pass gate from saeb to WLEN was dropped with the predecoder, because its pfet sits off with VDD across it between reads.
+
+Low-threshold SAE input in the read timer
+-----------------------------------------
+
+An SAE input stage with a 1.0 um nfet and a 0.6/0.15 pfet took WLEN down sooner, but in a scratch copy of the taps deck at ff_hot tap 3 fell to 811 mV and step 2-3 to 200 mV, with sense-enable firing while the replica was still 62 mV above VREF. The cause was not isolated. A balanced 0.84/0.84 stage with the old gate area was kept, and with it and a 2.2 um WLEN nfet in the rows the least step at ff_hot is 228.5 mV. The unchanged design gives 226.25 mV in ``signoff sim`` and 223.2 mV in a scratch copy that only splits the supplies, so about 3 mV of that row comes from where the time steps fall.
+
+Sense latch without left and right resets
+-----------------------------------------
+
+Removing the reset pfets on the StrongARM's left and right nodes saved about 13 fJ per latch and sped the decision, but at ss_cold 9 to 15 latches of every 16 took an offset towards '1' beyond the sense bench's 36 mV step, in 32 latches in each of two scratch decks. During precharge the bitline sits at VDD, above the sampled reference, so the left device charges the tail from the left node, which starts lower than right and gives its latch nfet more overdrive. The resets stay. Latch nfets of 0.9/0.25 raised the offset sigma over 32 latches at ss_cold to 10.2 mV against 7.3 to 7.9 mV, and 1.0/0.25 raised it by 0.5 to 1.6 mV at sf_cold on the same draws, so they stay at 1.2/0.25. The kept change is a pair of the same area drawn narrower (3.75/0.4, two fingers on one tail diffusion), a 0.6 um tail, minimum latch pfets, 0.5 um neutralisers and a minimum DOUT driver, with the dummy latch following and its output loads cut to 2.2 um squares. The latches and DOUT drivers draw 1.73 pJ per read at tt against 1.98 pJ, every sense row holds with 8 samples at ss_cold, ss_hot and sf_cold (worst offset sigma 8.72 mV, resolve 729.4 ps, DONE margin 194.1 ps, droop 68.7 mV), and the access time at ss_hot rose from 6.45 to 6.69 ns. Scratch decks of 96 latches on one VREF network shifted every offset by about +35 mV, so each group of 16 needs its own network.
+
+Comparator and SAE latch redesigns
+----------------------------------
+
+Five changes to the replica's trip were tried on scratch copies and the taps bench, and none was kept. A mirror-load comparator with an inverter on its output took 490 to 550 ps to trip and left tap 0 at 231 mV at tt and 242 mV at ss_cold, because the old current-mode output already rises 40 to 85 mV before the replica reaches VREF through channel-length modulation of its l = 0.15 mirrors. A smaller mirror on the ca side with l = 0.2 output pfets tripped late (t_post 998 ps at tt, tap 0 at 357 mV), since the kit's width and length bins change the ratios, so mirror ratios must be built from identical repeated devices. Array cells as the sink of the trip node, enabled from WLEN, never fired SAE at ss_cold, because their triode conductance against the mirror's gain sets a threshold that does not track. Identical-unit mirrors at half the sink current density with a faster latch and an l = 0.2 driver halved the comparator's waiting current but gave t_post of 514 to 559 ps and tap 0 of 190 to 197 mV at ss_cold. The same mirrors at the old density with the faster latch left the steps at ff_hot between 144.5 and 379.6 mV, because the more sensitive latch fires on the comparator's early ramp at taps 2 and 3. Step 1-2 is pinned between 226 mV at ff_hot and 314 mV at ss_cold, so any change to the comparator or the latch needs the tap capacitors tuned again at both corners. In scratch runs at tt the comparator drew 0.69 pJ at tap 1 and 0.96 pJ at tap 2, and the rest of the replica about 1.0 pJ.
+
+SAE driver header switched per read
+-----------------------------------
+
+Between reads at ff_hot the SAE driver's 24/0.15 pfet sits off with full drain-source voltage behind a header that only PD turns off, and leaks about 4.4 uA (power bench at ff_hot, idle_ua 4.39 uA, ``signoff sim``, 2026-12-25). A header gated by a nand of PCHB and PD low, on only while a read runs, with the comparator's enable pfet at 1.6/0.2, cut the enable branch at ff_hot from 9.66 to 2.05 pJ per read and the read from 18.3 to 10.49 pJ, at 0.19 pJ more per read at tt for the header's gate. On its own it met every tap row at ff_hot (least step 225.6 mV). Together with the word-line and sense-latch changes it moved the steps at ff_hot to 180.1 and 364.2 mV (taps bench at every corner, 2026-12-25), and with the word-line change alone to a least step of 216.3 mV, while the word-line and sense-latch changes without it gave 232.7 and 302.7 mV. The header was not kept, and the leakage between reads stays open. An l = 0.2 driver of the same drive loaded saeb enough to lengthen the driver stage at ss_cold. Operating points of a 1 um pfet give the trade: off leakage at ff_hot of 224, 8.2, 1.16 and 0.04 nA at l = 0.15, 0.18, 0.2 and 0.25 um, against a drive at ss_cold of 103, 78, 65 and 53 uA. An nfet at l = 0.15 leaks 0.22 nA/um at ff_hot.
+
+Tap 2 moved with the sense latch's bitline load
+-----------------------------------------------
+
+The narrower sense-latch pair took about 4% off the bitline's capacitance (cbl_ff 32.3 to 31.1 fF at ss_cold), so every step grew and step 1-2 at ss_cold reached 325.9 mV against 325 (taps bench, 2026-12-25). Step 1-2 at ff_hot was 232.7 mV, so the two bounds left a window of 0.967 to 0.997 for a scale on that step. Tap capacitor 2 went from 18.55 to 18.2 um, which gives 320.1 mV at ss_cold and 227.1 mV at ff_hot, and every tap row holds at the five corners. Adding zero-volt probes to the taps deck moved the least step at ff_hot from 226 to 214 mV in one scratch run, so that row sits inside the bench's numerical noise, while a given netlist always gives the same figure.
