@@ -191,13 +191,13 @@ The finished specification was read as a designer would at a design review: the 
    * - U1
      - At tt the word line stays on about 1 ns after SAE, so a '0' bitline swings 1.35 V where the decision needed 0.7 V.
      - medium
-     - FIX_U1
+     - The path from SAE to the word line is sized for its falling edge: a balanced SAE input stage, a WLEN nand with a 3 um saeb pfet, a 6 um WLEN pull-down, and in each row a 2.5/0.15 WLEN pfet and a 7 um driver nfet, with the replica's word-line copy the same. Word line 0's far end falls through 10% 0.35 ns after SAE at tt against 0.97 ns, and the bitlines draw 0.55 pJ per read against 0.70 pJ. Folding WLEN into a predecoder was tried and cost more (failure notes).
      - power bench, energy by part (README, before and after); read bench rows at every corner and with mismatch.
    * - U2
      - Energy per read is 7.31 pJ against the specification's 5 uW stretch row, and 5.42 pJ of it is timing and sensing.
      - high
      - Energy by part against a budget, and a row of the project's own, energy_pj, at most 4.5 pJ at tt with the VREF source counted.
-     - power bench, row energy_pj (STATUS_U2).
+     - power bench, row energy_pj (not met: 6.88 pJ, pending with its best figure).
    * - U3
      - The power figure left out the VREF source's energy, and the co-simulated controller draws nothing although CLKG clocks it on every read.
      - medium
@@ -206,7 +206,7 @@ The finished specification was read as a designer would at a design review: the 
    * - U4
      - The replica's comparator draws its tail and output branch from ARM until SAE, about 1.1 pJ of the replica's 1.75 pJ.
      - medium
-     - FIX_U4
+     - Not fixed. Five comparator and SAE-latch designs were tried and each broke t_post or the tap rows (failure notes), so the comparator is unchanged and its energy stays in the replica's 1.76 pJ.
      - power bench, energy_replica_pj; taps bench tap-0 swing and t_post at ss_cold.
    * - U5
      - The datasheet gave the nominal ss_hot access time as the maximum, below the worst mismatch sample.
@@ -232,7 +232,7 @@ The finished specification was read as a designer would at a design review: the 
      - A clean-clone CI pinned to two cores took 98.0 minutes against CI's 120-minute limit.
      - high
      - The read and modes benches run at ``xtrtol=2``, shown side by side with trtol 1 at tt and ss_hot to move min_mv by at most 0.51 mV and access_ns by at most 6.2 ps (failure notes). ``xtrtol=2`` with ``reltol=2e-3`` moved min_mv by 2.52 mV and was not kept.
-     - clean-clone ``.ci/run`` under ``taskset -c 0,1``, wall time in the README (STATUS_U9).
+     - clean-clone ``.ci/run`` under ``taskset -c 0,1``, wall time in the README (measured at the end of this round).
    * - U10
      - The encoder wrote the netlist before it drew the layout, so a failed drawing left a new netlist beside the old GDS.
      - low
@@ -241,5 +241,5 @@ The finished specification was read as a designer would at a design review: the 
    * - U11
      - At ff_hot between reads, the SAE driver's l = 0.15 pfet leaks about 4.9 uA through a header that only PD turns off, so a read costs 18.3 pJ there.
      - medium
-     - FIX_U11
+     - Not fixed. A header switched per read by PCHB and PD cut the read at ff_hot to 10.49 pJ, but together with the word-line and sense-latch changes it moved the least tap step at ff_hot to 180 mV, so it was not kept (failure notes). Both rows stand in signoff/pending with their figures.
      - power bench at ff_hot in CI, rows energy_ff_hot (at most 9 pJ) and idle_leakage (at most 1 uA between reads).
