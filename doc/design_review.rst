@@ -191,7 +191,7 @@ The finished specification was read as a designer would at a design review: the 
    * - U1
      - At tt the word line stays on about 1 ns after SAE, so a '0' bitline swings 1.35 V where the decision needed 0.7 V.
      - medium
-     - The path from SAE to the word line is sized for its falling edge: a balanced SAE input stage, a WLEN nand with a 3 um saeb pfet, a 6 um WLEN pull-down, and in each row a 2.5/0.15 WLEN pfet and a 7 um driver nfet, with the replica's word-line copy the same. Word line 0's far end falls through 10% 0.35 ns after SAE at tt against 0.97 ns, and the bitlines draw 0.55 pJ per read against 0.70 pJ. Folding WLEN into a predecoder was tried and cost more (failure notes).
+     - The path from SAE to the word line is sized for its falling edge: a balanced SAE input stage, a WLEN nand with a 3 um saeb pfet, a 6 um WLEN pull-down, and in each row a 2.5/0.15 WLEN pfet and a 7 um driver nfet, with the replica's word-line copy the same. In a scratch copy of the taps deck at tt, word line 0's far end falls through 10% 0.35 ns after SAE's 50% rise against 0.97 ns before, and in the power bench the bitlines draw 0.55 pJ per read against 0.70 pJ. Folding WLEN into a predecoder was tried and cost more (failure notes).
      - power bench, energy by part (README, before and after); read bench rows at every corner and with mismatch.
    * - U2
      - Energy per read is 7.31 pJ against the specification's 5 uW stretch row, and 5.42 pJ of it is timing and sensing.
