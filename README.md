@@ -38,7 +38,7 @@ The figures below come from the clean-clone CI run of 2026-12-25 at commit d5233
 | the same on the routed netlist with the kit's cell models (logic, project rows) | 0 | 0, 0 | | | | | met |
 | controller flow: routing DRC violations, worst slack at the slow and fast Liberty corners with 5% derate (flow) | 0, 0 ns, 0 ns | 0, 0.610, 0.148 | | | | | met |
 
-The standby bench simulates the controller as the routed netlist's 82 hd cells that hold devices (fill and tap cells hold none), from the kit's cell subcircuits, on the macro's supply with CLK running. On a copy of that run's deck that gives the controller its own supply source, the macro drew 0.377 uA and the controller 0.154 uA (ngspice, 2026-12-25), 0.531 uA together against 0.503 uA on one source; the difference was not traced. The co-simulated controller of the other benches takes its clock-to-output delays from the flow's timing of the routed netlist at the slow, typical and fast Liberty corners, chosen by the deck's supply.
+The standby bench simulates the controller as the routed netlist's 82 hd cells that hold devices (fill and tap cells hold none), from the kit's cell subcircuits, on the macro's supply with CLK running. A copy of the standby deck that gives the controller its own supply source (`signoff sim` at ff_hot, 2026-12-25, on the design of commit 8abda71) gives 0.37134 uA for the macro and 0.13149 uA for the controller, 0.50284 uA together, equal to the one-source run to the last digit. An earlier note had added 0.377 uA, the macro's standby figure from before the controller's cells joined the bench, to 0.154 uA and found 0.531 uA, so it mixed two runs. The co-simulated controller of the other benches takes its clock-to-output delays from the flow's timing of the routed netlist at the slow, typical and fast Liberty corners, chosen by the deck's supply.
 
 The macro's own rows, from the plan's budgets, on the same run:
 
@@ -150,9 +150,9 @@ On a fresh clone two commands are needed:
     make rom
     make check
 
-`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make flow` takes the controller through the stock OpenROAD flow into build/flow/ (flow/run_flow.py, with flow/config.mk and flow/constraint.sdc), and writes from the routed netlist the hd cell subcircuit that the standby bench simulates (sevrow/gates.py) and the co-simulation delays of the other benches (build/flow/ctrl_delays.inc). `make check` runs the tests, builds the controller's netlist, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` runs the model bench at tt, ss_cold and ss_hot one after another (build/model/CORNER), then prints for each corner the model's parameters, the error probability against tap at 1.62, 1.80 and 1.98 V and the spread of the calibrated tap, and writes build/model/error_probability.png. `make datasheet`, after `make check` and `make model`, writes doc/datasheet.md and its plots from build/signoff and build/model, and writes nothing if an input is missing or newer design files than its runs are checked out.
+`make rom` builds a Python venv under build/, writes spice/rom_core.spice from tables/cos32.hex and draws build/gds/rom_core.gds (`make rom WORDS=other.hex` for another table; a table whose words 30 and 31 are not 0xAAAA and 0x5555 is refused and the netlist is left as it was). Every bench judges its reads against the table named in the header of spice/rom_core.spice. `make flow` takes the controller through the stock OpenROAD flow into build/flow/ (flow/run_flow.py, with flow/config.mk and flow/constraint.sdc), and writes from the routed netlist the hd cell subcircuit that the standby bench simulates (sevrow/gates.py) and the co-simulation delays of the other benches (build/flow/ctrl_delays.inc). `make check` runs the tests, builds the controller's netlist, prints `signoff/pending` and runs `signoff run` on each configuration in signoff/; it is the test command that CI runs. `make typical` runs every bench at tt, `make corners` runs the whole configuration, `make crossings` runs the crossing corners outside CI, and `make layout` draws the plain array for comparison and renders doc/rom_core.png with the kit's KLayout Python ($PYTHON_EXE). `make model` runs the model bench at tt, ss_cold and ss_hot one after another (build/model/CORNER), then prints for each corner the model's parameters, the error probability against tap at 1.62, 1.80 and 1.98 V and the spread of the calibrated tap, and writes build/model/error_probability.png. `make controller` runs the power bench at tt with the controller's routed hd cells in place of its co-simulation (benches/controller.py through benches/controller.toml, into build/controller) and prints the controller's energy per read beside the macro's. `make datasheet`, after `make check`, `make model` and `make controller`, writes doc/datasheet.md and its plots from build/signoff, build/model and build/controller, and writes nothing if an input is missing or newer design files than its runs are checked out. The whole-circuit decks take their bench supplies, VREF network, clock and reset drivers and DOUT loads from benches/fixture.inc.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug, which `signoff run` applies to a copy of the project and whose named check must then fail: odd_row_via (the via of every odd row takes its source line from the row below; rom_core's LVS), pchb_ignores_pd (the precharge driver no longer follows PD; the standby row), cal_ignores_pd (the controller's tap search loses its PD term; the logic bench) and tap_bits_swapped (the replica's TAP[0] and TAP[1] pins are crossed in the top netlist; the model bench's row model_agreement). All four were caught in the CI run above.
+Five planted faults stand in the configurations, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug, which `signoff run` applies to a copy of the project and whose named check must then fail: odd_row_via (the via of every odd row takes its source line from the row below; rom_core's LVS), pchb_ignores_pd (the precharge driver no longer follows PD; the standby row), cal_ignores_pd (the controller's tap search loses its PD term; the logic bench), tap_bits_swapped (the replica's TAP[0] and TAP[1] pins are crossed in the top netlist; the model bench's row model_agreement) and comparator_left_on (the replica comparator's enable follows PD in place of ARM, so it draws current between reads; the power row at tt, where a copy with the patch drew 494.5 uW in `signoff sim` of 2026-12-25). The last one is aimed at the locked power row and not at energy_pj, because a fault must turn a passing row into a failing one and energy_pj is not met yet.
 
 CPU
 ---
