@@ -32,7 +32,7 @@ ss_cold_cap_low     232.2  562.2  225 to 330    67.5   479.5   0.431
 ff_hot_cap_high     82.3   289.4  207 to 339    107.2  137.8   0.517
 =================== ====== ====== ============= ====== ======= =========
 
-The replica's lift stays under 0.5 V and tap 1 leaves at least 289 mV at every crossing. Tap 0 stays under 200 mV except at fs_cold (200.6 mV, 198.2 mV before) and ss_cold_cap_low (232.2 mV, 226.0 mV before). No read was run at those two corners with this design.
+The replica's lift stays under 0.5 V and tap 1 leaves at least 289 mV at every crossing. Tap 0 stays under 200 mV except at fs_cold (200.6 mV, 198.2 mV before) and ss_cold_cap_low (232.2 mV, 226.0 mV before). Reads at both corners (``signoff sim benches/crossings.toml read --corner ss_cold_cap_low,fs_cold --samples 0`` on the same clone and day) first passed calibration at tap 1 and misread no word, with the weakest bitline 220.9 and 224.4 mV from VREF at sense-enable.
 
 Sense latches (sense bench) and core (core bench)
 -------------------------------------------------
@@ -65,6 +65,6 @@ At ff_cold the '0' bitline falls at 0.958 mV/ps against the 0.6 mV/ps budget tha
 
 At ff_hot_cap_high the least step is 207 mV against 225 (198.8 mV before), and the largest is now 339 mV against 325. With the kit's capacitances high, the kick-cancelling MIM capacitor of the replica moves about 40% more charge than at ff_hot, so the replica reaches VREF sooner and sense-enable comes earlier at the low taps, while the bitline falls as at ff_hot. The same capacitor moves 28% less charge at ss_cold_cap_low than at ss_cold, which raises tap 0 there to 232.2 mV against 200 (226.0 mV before). The largest step at ss_cold_cap_low is now 330 mV against 325.
 
-At fs_cold tap 0 leaves 200.6 mV against 200 (198.2 mV before), and a read there with the previous design first passed calibration at tap 1.
+At fs_cold tap 0 leaves 200.6 mV against 200 (198.2 mV before), and a read there still first passed calibration at tap 1.
 
 The sense latch's narrower pair took about 4% off the bitline's capacitance, which raised every step by about as much, and tap capacitor 2 was cut to hold the step rows at the five CI corners (failure notes). The three new cases (the largest steps at ss_cold_cap_low and ff_hot_cap_high, tap 0 at fs_cold) follow from that and from the kick-cancelling capacitor's corner. No fix was tried for them. Three recorded attempts on each of the older cases, with the analysis that bounds them, are in doc/failures.rst ("Kick-cancelling charge and tap sizes at the crossings" and "Bitline slope at ff_cold").
