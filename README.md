@@ -18,22 +18,23 @@ Sevrow is a 512-bit mask-ROM read path in SKY130 for a sensor-interface chip who
 Results
 -------
 
-The figures below come from the clean-clone CI run of 2026-12-25 at commit d523373 (`.ci/run` on a fresh clone, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
+The figures below come from the clean-clone CI run of 2026-12-25 at commit b030555 (`.ci/run` on a fresh clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, whose `make check` ran `signoff run signoff/rom_core.toml` and `signoff run signoff/sevrow.toml`), unless a row names another run. Every whole-circuit bench (read, power, standby, modes, crosstemp) and the taps bench run on the drawn core: rom_core's netlist is the Magic extraction of build/gds/rom_core.gds (capacitance only, no resistance), and every other block is its schematic with the estimated wire loads in its file. The sense bench runs the sense latches on the schematic with a bitline capacitor of 27 fF. The sign-off report labels every row "on the schematic" because most blocks are schematics, although the core in those runs is the extracted one. Samples are the kit's mismatch models with signoff's fixed seeds. The bench that made each figure is named in parentheses.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|
 | words misread of 32 (read) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | words misread, 8 mismatch samples (read) | 0 | | 0 | 0 | | | met |
-| access time, worst of 32 reads (read) | 12 ns | 3.74 | 5.18 | 6.45 | 3.06 | 4.40 | met, stretch 8 ns met |
-| same, worst of 8 mismatch samples (read, not a row) | | | | 7.08 | | | |
-| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 228.8 | 228.3 | 230.2 | 225.5 | 227.9 | met |
-| same, worst of 8 mismatch samples (read) | 120 mV | | 223.6 (sample 4) | 225.6 (sample 4) | | | met |
-| calibration cycles (read) | 40 | 6 | 6 | 6 | 6 | 6 | met |
+| access time, worst of 32 reads (read) | 12 ns | 3.98 | 5.63 | 6.73 | 3.22 | 4.95 | met, stretch 8 ns met |
+| same, worst of 8 mismatch samples (read, not a row) | | | 6.14 (sample 6) | 7.54 (sample 6) | | | |
+| bitline distance from VREF at SAE, worst of 32 words (read) | 120 mV at the ss corners | 225.6 | 226.6 | 228.4 | 221.1 | 223.0 | met |
+| same, worst of 8 mismatch samples (read) | 120 mV | | 220.9 (sample 4) | 223.8 (sample 6) | | | met |
+| calibration cycles (read) | 40 | 6 | 6 (7 in sample 6) | 6 | 6 | 6 | met |
 | first passing tap (read) | 1 to 6 | 1 | 1 | 1 | 1 | 1 | met |
-| average power at 1 MHz, logic excluded (power) | 10 uW | 7.31 | | | | | met, stretch 5 uW missed |
-| energy per read (power) | | 7.31 pJ | | | | | |
-| standby current with PD high and CLK running, macro and the controller's routed cells (standby) | 5 uA | | | | 0.503 | | met |
-| model's differential at SAE against the transistors' (model) | 10% | 5.33 | | | | | met |
+| average power at 1 MHz, VREF counted, logic excluded (power) | 10 uW | 6.87 | | | | | met, stretch 5 uW missed |
+| energy per read, VREF counted (power, rows of the project's own) | 4.5 pJ at tt, 9 pJ at ff_hot | 6.87 pJ | | | 17.90 pJ | | missed, pending |
+| macro current between reads, PD and CLK low (power, row of the project's own) | 1 uA at ff_hot | 0.009 | | | 4.39 | | missed, pending |
+| standby current with PD high and CLK running, macro and the controller's routed cells (standby) | 5 uA | | | | 0.499 | | met |
+| model's differential at SAE against the transistors' (model) | 10% | 4.06 | | | | | met |
 | controller logic bench and reset test, RTL (logic) | 0 | 0, 0 | | | | | met |
 | the same on the routed netlist with the kit's cell models (logic, project rows) | 0 | 0, 0 | | | | | met |
 | controller flow: routing DRC violations, worst slack at the slow and fast Liberty corners with 5% derate (flow) | 0, 0 ns, 0 ns | 0, 0.610, 0.148 | | | | | met |
@@ -45,62 +46,69 @@ The macro's own rows, from the plan's budgets, on the same run:
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | cell current, vgs = vds = VDD (taps) | | 15.9 uA | 12.96 uA | 7.97 uA | 16.8 uA | 16.8 uA |
-| bitline capacitance, cell current over slope (taps) | | 34.2 fF | 32.3 fF | 36.3 fF | 34.8 fF | 30.8 fF |
-| '0' bitline slope (taps) | 0.2 to 0.6 mV/ps | 0.464 | 0.401 | 0.220 | 0.482 | 0.544 |
-| swing at SAE at tap 0 (taps) | 200 mV | 147.5 | 168.1 | 164.3 | 139.0 | 150.7 |
-| replica lift above the supply at tap 0 (taps) | 500 mV | 92 | 68 | 83 | 119 | 60 |
-| swing added per tap over taps 0 to 4, least to largest (taps) | 225 to 325 mV | 276 to 295 | 257 to 314 | 263 to 270 | 226 to 251 | 261 to 287 |
-| t_post, replica trip to SAE (taps) | 200 ps at ss_cold | 307 | 480 | 585 | 141 | 338 |
-| sense latch offset sigma, 16 latches, worst of 8 samples (sense) | 10 mV | | 8.28 | 8.70 | | |
-| sense latch resolve time at 120 mV, nominal (worst of 8 samples) (sense) | 800 ps | 441 | 655 (721) | 678 | 325 | 592 (665) |
-| DONE after the last SR latch, latches at 90 mV or more, nominal (worst of 8 samples) (sense) | > 0 ps | 172 | 222 (143) | 297 (234) | 186 | 182 |
-| '1' droop during the decision, nominal (worst of 8 samples) (sense) | 80 mV | 50 | 67 (69.2) | 57 (60.7) | 27 | 52 |
+| bitline capacitance, cell current over slope (taps) | | 33.2 fF | 31.1 fF | 35.1 fF | 33.7 fF | 29.6 fF |
+| '0' bitline slope (taps) | 0.2 to 0.6 mV/ps | 0.479 | 0.417 | 0.227 | 0.498 | 0.567 |
+| swing at SAE at tap 0 (taps) | 200 mV | 158.0 | 166.9 | 164.6 | 141.5 | 149.5 |
+| replica lift above the supply at tap 0 (taps) | 500 mV | 84 | 67 | 87 | 109 | 56 |
+| swing added per tap over taps 0 to 4, least to largest (taps) | 225 to 325 mV | 275 to 303 | 252 to 320 | 264 to 280 | 227 to 305 | 244 to 316 |
+| t_post, replica trip to SAE (taps) | 200 ps at ss_cold | 289 | 477 | 578 | 134 | 334 |
+| sense latch offset sigma, 16 latches, worst of 8 samples (sense) | 10 mV | | 7.69 | 8.72 | | |
+| sense latch resolve time at 120 mV, nominal (worst of 8 samples) (sense) | 800 ps | 426 | 620 (698) | 651 (729) | 331 | 531 (601) |
+| DONE after the last SR latch, latches at 90 mV or more, nominal (worst of 8 samples) (sense) | > 0 ps | 211 | 296 (215) | 359 (268) | 192 | 268 (194) |
+| '1' droop during the decision, nominal (worst of 8 samples) (sense) | 80 mV | 48 | 66 (68.7) | 56 (59.2) | 22 | 52 (57.3) |
 | words misread with the tap calibrated at the other temperature end (crosstemp) | 0 | | 0 (tap from 125 C) | 0 (tap from -40 C) | | |
-| bitline distance with that tap (crosstemp) | 120 mV | | 216.8 | 218.3 | | |
+| bitline distance with that tap (crosstemp) | 120 mV | | 215.8 | 192.7 | | |
 
-The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.972, 0.925, 0.900 and 0.927, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 148, 427, 703, 998, 1283, 1413, 1545 and 1655 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does. Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
+The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.963, 0.926, 0.900 and 0.929, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 158, 433, 711, 1015, 1306, 1436, 1565 and 1671 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does. Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
 
 Model
 -----
 
-sevrow/model.py is the read path's model: the tap law with the word line's kick, the differential of each bitline against VREF at sense-enable, the probability that a read of the whole table misreads a bit with Gaussian latch offset, latch noise and cell spread, and the spread of the calibrated tap over seeded draws. Its parameters come from the model bench's block runs at each corner (benches/model.py, through signoff's header and netlist): cell current and its mismatch sigma from 256 instances in one run, C_BL and the kick charge q from a '0' bitline, the replica's trip time and t_post at each tap, and the sense latch's offset from 16 instances in one mismatch run. The latch noise is an estimate from .noise over an assumed 100 ps window, since ngspice has no periodic noise analysis. The same bench reads word 30, 31, 0 and 16 on the whole circuit and compares the model's differential at SAE's 50% crossing with the transistors': the error is 5.33% at tt (row model_agreement, CI run above), and 2.10% at ss_cold and 4.55% at ss_hot (`make model` on the same clone).
+sevrow/model.py is the read path's model: the tap law with the word line's kick, the differential of each bitline against VREF at sense-enable, the probability that a read of the whole table misreads a bit with Gaussian latch offset, latch noise and cell spread, and the spread of the calibrated tap over seeded draws. Its parameters come from the model bench's block runs at each corner (benches/model.py, through signoff's header and netlist): cell current and its mismatch sigma from 256 instances in one run, C_BL and the kick charge q from a '0' bitline, the replica's trip time and t_post at each tap, and the sense latch's offset from 16 instances in one mismatch run. The latch noise is an estimate from .noise over an assumed 100 ps window, since ngspice has no periodic noise analysis. The same bench reads word 30, 31, 0 and 16 on the whole circuit and compares the model's differential at SAE's 50% crossing with the transistors': the error is 4.06% at tt (row model_agreement, CI run above), and 2.88% at ss_cold and 4.57% at ss_hot (`make model` on a clean clone of the same commit).
 
-Parameters from `make model` on the clean clone after the CI run above (2026-12-25):
+Parameters from `make model` on a clean clone of commit b030555 (2026-12-25):
 
 | Corner | VDD | I_cell | sigma | C_BL | q | offset mean, sigma | noise (estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.62 V | 12.06 uA | 0.97% | 33.8 fF | 5.69 fC | 3.3, 7.69 mV | 0.72 mV |
-| tt | 1.80 V | 15.90 uA | 0.85% | 35.1 fF | 6.04 fC | 3.5, 8.42 mV | 0.68 mV |
-| tt | 1.98 V | 20.09 uA | 0.77% | 36.0 fF | 6.51 fC | 3.0, 7.52 mV | 0.65 mV |
-| ss_cold | 1.62 V | 12.96 uA | 1.05% | 32.4 fF | 6.08 fC | 16.8, 7.24 mV | 0.59 mV |
-| ss_cold | 1.80 V | 17.47 uA | 0.91% | 33.8 fF | 6.31 fC | 17.0, 7.89 mV | 0.56 mV |
-| ss_cold | 1.98 V | 22.42 uA | 0.81% | 35.0 fF | 6.68 fC | 16.9, 7.55 mV | 0.54 mV |
-| ss_hot | 1.62 V | 7.97 uA | 0.88% | 37.1 fF | 4.84 fC | 15.9, 7.39 mV | 0.94 mV |
-| ss_hot | 1.80 V | 10.28 uA | 0.79% | 37.9 fF | 5.24 fC | 16.4, 7.72 mV | 0.88 mV |
-| ss_hot | 1.98 V | 12.78 uA | 0.71% | 38.4 fF | 5.78 fC | 17.7, 8.85 mV | 0.84 mV |
+| tt | 1.62 V | 12.06 uA | 0.97% | 32.6 fF | 5.74 fC | 3.2, 6.25 mV | 0.87 mV |
+| tt | 1.80 V | 15.90 uA | 0.85% | 33.9 fF | 6.10 fC | 2.6, 7.05 mV | 0.82 mV |
+| tt | 1.98 V | 20.09 uA | 0.77% | 34.8 fF | 6.57 fC | 2.8, 8.27 mV | 0.78 mV |
+| ss_cold | 1.62 V | 12.96 uA | 1.05% | 31.3 fF | 6.13 fC | 14.6, 6.26 mV | 0.72 mV |
+| ss_cold | 1.80 V | 17.47 uA | 0.91% | 32.7 fF | 6.37 fC | 15.1, 7.04 mV | 0.67 mV |
+| ss_cold | 1.98 V | 22.42 uA | 0.81% | 33.9 fF | 6.74 fC | 17.2, 7.30 mV | 0.64 mV |
+| ss_hot | 1.62 V | 7.97 uA | 0.88% | 35.9 fF | 4.89 fC | 14.3, 6.93 mV | 1.17 mV |
+| ss_hot | 1.80 V | 10.28 uA | 0.79% | 36.7 fF | 5.30 fC | 16.2, 7.92 mV | 1.09 mV |
+| ss_hot | 1.98 V | 12.78 uA | 0.71% | 37.2 fF | 5.81 fC | 16.6, 8.87 mV | 1.04 mV |
 
-The probability that a read of the table misreads a bit is 1 at tap 0 at every corner and supply, 2.0e-22 (ss_hot, 1.98 V) to 5.0e-76 (ss_hot, 1.62 V) at tap 1, and 1.7e-148 (ss_hot, 1.98 V) to 9.3e-233 (tt, 1.98 V) at tap 2, the calibrated tap. Over 10000 seeded draws (seed 1) of latch offsets and cell currents, calibration keeps tap 2 in every draw at every corner and supply. The model leaves out the word-line delay of rows other than the check row (14% off for word 0), the '1' bitline's droop and the replica's mismatch, and its linear current law overstates the swing above about 1 V; build/model/error_probability.png and the datasheet plot the table.
+The probability that a read of the table misreads a bit is 1 at tap 0 at every corner and supply, 3.2e-26 (ss_hot, 1.98 V) to 5.3e-93 (ss_hot, 1.62 V) at tap 1, and at most 2.1e-148 (ss_hot, 1.98 V) at tap 2, the calibrated tap, where the report prints -0.0e+00 for tt at 1.62 V because the probability underflows. Over 10000 seeded draws (seed 1) of latch offsets and cell currents, calibration keeps tap 2 in every draw at every corner and supply. The model leaves out the word-line delay of rows other than the check row (14% off for word 0), the '1' bitline's droop and the replica's mismatch, and its linear current law overstates the swing above about 1 V; build/model/error_probability.png and the datasheet plot the table.
 
-Energy per read at tt, 1.8 V, reading words 0 to 31 in order at 1 MHz, split by giving each part its own supply branch in the power bench. "First cut" is the first cut's binary replica on the schematic core with estimated wire loads (`signoff sim signoff/sevrow.toml power --corner tt --samples 0` on the first cut's netlists with the split supplies added, 2026-12-25). "Drawn core" is the binary replica rebuilt for the drawn core at commit e15558a (clean-clone CI run of that commit, the same day). "Now" is the run named above, with the thermometer taps and the neutralised sense latch.
+Energy per read, reading words 0 to 31 in order at 1 MHz, split by giving each part its own supply branch in the power bench, with the VREF source's energy integrated as a part of its own. "First cut" is the first cut's binary replica on the schematic core with estimated wire loads (`signoff sim signoff/sevrow.toml power --corner tt --samples 0` on the first cut's netlists with the split supplies added, 2026-12-25). "Drawn core" is the binary replica rebuilt for the drawn core at commit e15558a (clean-clone CI run of that commit, the same day). "Finished" is the design of commit 8abda71 (thermometer taps, neutralised sense latch), whose VREF part was measured on the power bench with the VREF part added (`signoff sim`, 2026-12-25). "Now" is the CI run named above. The first two columns did not count VREF.
 
-| Part | First cut, pJ | Drawn core, pJ | Now, pJ |
-|---|---|---|---|
-| word lines and row decoder | 0.63 | 0.57 | 0.58 |
-| source lines, from the source-line drivers | 0.21 | 0.60 | 0.60 |
-| replica word line, replica column and its trip | 1.87 | 1.60 | 1.75 |
-| SAE driver, dummy latch and PCHB driver | 0.82 | 0.88 | 0.85 |
-| bitlines, from the precharge columns | 0.47 | 0.61 | 0.70 |
-| sense latches and DOUT drivers | 1.98 | 1.95 | 1.98 |
-| the rest: clock gate, read-timer logic, address latches | 0.83 | 0.85 | 0.84 |
-| total | 6.81 | 7.06 | 7.31 |
+| Part | First cut, pJ | Drawn core, pJ | Finished, tt, pJ | Now, tt, pJ | Now, ff_hot, pJ |
+|---|---|---|---|---|---|
+| word lines and row decoder | 0.63 | 0.57 | 0.58 | 0.57 | 0.79 |
+| source lines, from the source-line drivers | 0.21 | 0.60 | 0.60 | 0.60 | 0.74 |
+| replica word line, replica column and its trip | 1.87 | 1.60 | 1.75 | 1.76 | 2.71 |
+| SAE driver, dummy latch and PCHB driver | 0.82 | 0.88 | 0.85 | 0.80 | 9.61 |
+| bitlines, from the precharge columns | 0.47 | 0.61 | 0.70 | 0.54 | 0.70 |
+| sense latches and DOUT drivers | 1.98 | 1.95 | 1.98 | 1.76 | 2.27 |
+| the rest: clock gate, read-timer logic, address latches | 0.83 | 0.85 | 0.84 | 0.82 | 1.07 |
+| VREF source | | | 0.01 | 0.01 | 0.02 |
+| total | 6.81 | 7.06 | 7.32 | 6.87 | 17.90 |
 
-The source lines and bitlines cost more on the drawn core because its wiring is measured, not estimated, and the four source-line tracks run the height of the array beside every column pair. The thermometer taps raised the tap-0 swing and the steps, so the macro reads at a larger swing than with the binary taps, and the replica and bitlines draw 0.24 pJ more per read. That is the price of the tap steps meeting their budget at every corner (failure notes). The replica still costs 0.12 pJ less than the first cut's.
+The read now ends at SAE: the path from SAE to the word line is sized for its falling edge, so the far end of word line 0 falls through 10% 0.35 ns after SAE's 50% rise at tt against 0.97 ns before (scratch copy of the taps deck, 2026-12-25). On the CI run's read at 910 ns at tt, the '0' bitlines stand at 1.06 to 1.12 V at SAE (685 to 742 mV of swing, 434 to 490 mV below their references) and fall to 0.61 to 0.66 V at their lowest (1.14 to 1.19 V of swing), where the previous design fell to 0.42 to 0.46 V; the bitlines draw 0.54 pJ per read against 0.70 pJ. The sense latch has a pair of the same area drawn narrower, a lighter tail, minimum latch pfets and a minimum DOUT driver, for 1.76 pJ against 1.98 pJ. The replica's comparator is unchanged: five redesigns that would have cut its current broke t_post or the tap rows (failure notes). The energy per read at tt is 6.87 pJ against the 4.5 pJ of row energy_pj, and the stretch row of 5 uW is still missed.
+
+At ff_hot the SAE driver's 24/0.15 pfet still leaks about 4.4 uA between reads through a header that only PD turns off (idle_ua 4.39 uA against 1 uA), so a read costs 17.9 pJ there against 9 pJ. The design of commit 8abda71 drew 18.3 pJ there, 9.66 pJ of it in the SAE, PCHB and dummy-latch branch (power bench, `signoff sim` at ff_hot, 2026-12-25, from the design review). A header switched by PCHB and PD cut that to 10.49 pJ, but with the word-line and sense-latch changes it moved the least tap step at ff_hot to 180 mV and was not kept. Both rows stand in `signoff/pending`.
+
+The power bench at the other three corners (`signoff sim signoff/sevrow.toml power --corner ss_cold,ss_hot,sf_cold --samples 0` on a clean clone of commit b030555, 2026-12-25) gives 5.25 pJ per read at ss_cold (5.63 pJ before), 5.94 pJ at ss_hot and 5.07 pJ at sf_cold, each reading every word right.
+
+The controller is left out of the power rows, as the specification excludes the calibration logic, but CLKG clocks it on every read. `make controller` on the same clone (2026-12-25) runs the power bench at tt with the controller's 82 routed hd cells in place of its co-simulation: the controller draws 0.65 pJ per read, beside 6.84 pJ for the macro in that run.
 
 The core, drawn by sevrow/layout.py for tables/cos32.hex (doc/rom_core.png), measures 28.89 by 81.56 um, 2356 um², against 3885 um² for the plain 32-row array of the same cell drawn by the same script (`make layout`), one transistor per bit with the same paired columns. `signoff run signoff/rom_core.toml` passes DRC in KLayout and Magic, LVS and its row (bitline wiring capacitance within 2% from column to column: 0.555%, 792.5 fF in all). Drawn for tests/cases/walking.hex and tests/cases/zeros.hex outside CI on 2026-12-25, it passed again, at 774.1 fF and 0.40%, and 759.1 fF and 0.40%.
 
 A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit 908a9bf (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.74 ns and the weakest bitline sat 228.1 mV from VREF at SAE. The run took 9.8 CPU minutes.
 
-Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings`, outside CI). Four cases miss there (tap 0 at ss_cold_cap_low, the least step at ff_hot_cap_high, the largest step and the bitline slope at ff_cold), and each stands in `signoff/pending` after three recorded attempts.
+Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings` on a clean clone of commit b030555, outside CI). Seven cases miss there (tap 0 at ss_cold_cap_low and fs_cold, the least and the largest step at ff_hot_cap_high, the largest step at ss_cold_cap_low, the largest step and the bitline slope at ff_cold), and each stands in `signoff/pending`. The read with mismatch at ff_hot misread no word and left the weakest bitline 185.5 mV from VREF, and reads at ss_cold_cap_low and fs_cold first passed calibration at tap 1.
 
 Every row not met stands in `signoff/pending` with its reason and best figure. The failures met while designing are in doc/failures.rst, and the review table in doc/design_review.rst. doc/datasheet.md, written by `make datasheet` from the CI run's figures and the model, gives the ports, timing, results per corner with the source of each figure, energy by part and plots.
 
