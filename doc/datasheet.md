@@ -26,8 +26,8 @@ In simulation the bench wires the controller's ports CAL, CA[4:0] and TAP[2:0] t
 |---|---|---|---|---|
 | Clock frequency |  | 20 | MHz | duty cycle 40 to 60% |
 | t_wake, PD fall to the next CLK rise | 20 |  | ns | the read bench's first read after power-down |
-| Access time, CLK rise to DOUT valid |  | 6.45 | ns | worst over the corners, at ss_hot (R1) |
-| Calibration, RST_N release to READY |  | 6 | cycles | worst over the corners, at tt (R1) |
+| Access time, CLK rise to DOUT valid |  | 7.54 | ns | worst over the corners and mismatch samples, at ss_hot sample 6 (R1) |
+| Calibration, RST_N release to READY |  | 7 | cycles | worst over the corners and mismatch samples, at ss_cold sample 6 (R1) |
 
 ## Results
 
@@ -37,18 +37,18 @@ Each figure is the value at the corner of its column, or the worst over the mism
 |---|---|---|---|---|---|---|---|---|
 | Words misread of 32 after calibration | words | at most 0 | 0 | 0 | 0 | 0 | 0 | read bench, extracted core, R1 |
 | Words misread, worst mismatch sample | words | at most 0 at ss_cold, ss_hot |  | 0 | 0 |  |  | read bench, extracted core, R1 |
-| Access time, CLK rise to DOUT valid, worst of 32 reads | ns | at most 12 at ss_cold, ss_hot; stretch at most 8 at ss_cold, ss_hot | 3.74 | 5.18 | 6.45 | 3.06 | 4.40 | read bench, extracted core, R1 |
-| Access time, worst mismatch sample | ns | at most 12 at ss_cold, ss_hot; stretch at most 8 at ss_cold, ss_hot |  | 5.53 | 7.08 |  |  | read bench, extracted core, R1 |
-| Bitline distance from VREF at SAE, worst bit of 32 words | mV | at least 120 at ss_cold, ss_hot | 228.8 | 228.3 | 230.2 | 225.5 | 227.9 | read bench, extracted core, R1 |
-| Bitline distance from VREF at SAE, worst mismatch sample | mV | at least 120 at ss_cold, ss_hot |  | 223.6 | 225.6 |  |  | read bench, extracted core, R1 |
+| Access time, CLK rise to DOUT valid, worst of 32 reads | ns | at most 12 at ss_cold, ss_hot; stretch at most 8 at ss_cold, ss_hot | 3.98 | 5.63 | 6.72 | 3.22 | 4.95 | read bench, extracted core, R1 |
+| Access time, worst mismatch sample | ns | at most 12 at ss_cold, ss_hot; stretch at most 8 at ss_cold, ss_hot |  | 6.14 | 7.54 |  |  | read bench, extracted core, R1 |
+| Bitline distance from VREF at SAE, worst bit of 32 words | mV | at least 120 at ss_cold, ss_hot | 225.6 | 226.6 | 228.4 | 221.1 | 223.0 | read bench, extracted core, R1 |
+| Bitline distance from VREF at SAE, worst mismatch sample | mV | at least 120 at ss_cold, ss_hot |  | 220.9 | 223.8 |  |  | read bench, extracted core, R1 |
 | Calibration, RST_N release to READY | cycles | at most 40 | 6 | 6 | 6 | 6 | 6 | read bench, extracted core, R1 |
 | First passing tap | tap | at least 1; at most 6 | 1 | 1 | 1 | 1 | 1 | read bench, extracted core, R1 |
-| Average power reading at 1 MHz, logic excluded | uW | at most 10 at tt; stretch at most 5 at tt | 7.31 |  |  |  |  | power bench, extracted core, R1 |
-| Energy per read | pJ |  | 7.31 |  |  |  |  | power bench, extracted core, R1 |
-| Standby current of the macro and its controller, PD high, CLK running | uA | at most 5 at ff_hot |  |  |  | 0.503 |  | standby bench, extracted core, R1 |
+| Average power reading at 1 MHz, logic excluded | uW | at most 10 at tt; stretch at most 5 at tt | 6.87 |  |  | 17.90 |  | power bench, extracted core, R1 |
+| Energy per read | pJ | at most 4.5 at tt; at most 9 at ff_hot | 6.87 |  |  | 17.90 |  | power bench, extracted core, R1 |
+| Standby current of the macro and its controller, PD high, CLK running | uA | at most 5 at ff_hot |  |  |  | 0.499 |  | standby bench, extracted core, R1 |
 | Words misread, tap calibrated at the other temperature end | words | at most 0 at ss_cold, ss_hot |  | 0 | 0 |  |  | crosstemp bench, extracted core, R1 |
-| Bitline distance from VREF with that tap | mV | at least 120 at ss_cold, ss_hot |  | 216.8 | 218.3 |  |  | crosstemp bench, extracted core, R1 |
-| Model against transistors, differential at SAE | % | at most 10 at tt | 5.33 |  |  |  |  | model bench, model against the extracted core, R1 |
+| Bitline distance from VREF with that tap | mV | at least 120 at ss_cold, ss_hot |  | 215.8 | 192.7 |  |  | crosstemp bench, extracted core, R1 |
+| Model against transistors, differential at SAE | % | at most 10 at tt | 4.06 |  |  |  |  | model bench, model against the extracted core, R1 |
 | Controller bench, failed checks | checks | at most 0 at tt | 0 |  |  |  |  | logic bench, RTL in Icarus, R1 |
 | Controller outputs unknown after reset | outputs | at most 0 at tt | 0 |  |  |  |  | logic bench, RTL in Icarus, R1 |
 | Controller flow, routing violations | violations | at most 0 at tt | 0 |  |  |  |  | flow bench, OpenROAD flow and OpenSTA, R1 |
@@ -60,38 +60,41 @@ Each figure is the value at the corner of its column, or the worst over the mism
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Source |
 |---|---|---|---|---|---|---|---|---|
 | Cell current, vgs = vds = VDD | uA |  | 15.90 | 12.96 | 7.97 | 16.81 | 16.78 | taps bench, extracted core, R1 |
-| Bitline capacitance, cell current over slope | fF |  | 34.2 | 32.3 | 36.3 | 34.8 | 30.8 | taps bench, extracted core, R1 |
-| '0' bitline slope | mV/ps | at least 0.2 at ss_hot; at most 0.6 at ss_cold | 0.464 | 0.401 | 0.220 | 0.482 | 0.544 | taps bench, extracted core, R1 |
-| Swing at SAE at tap 0 | mV | at most 200 | 147.5 | 168.1 | 164.3 | 139.0 | 150.7 | taps bench, extracted core, R1 |
-| Least swing added per tap, taps 0 to 4 | mV | at least 225 | 276.4 | 256.7 | 262.7 | 226.3 | 261.0 | taps bench, extracted core, R1 |
-| Largest swing added per tap, taps 0 to 4 | mV | at most 325 | 294.6 | 313.8 | 269.5 | 250.5 | 286.8 | taps bench, extracted core, R1 |
-| Replica lift above the supply at tap 0 | mV | at most 500 | 91.6 | 67.6 | 83.0 | 119.2 | 60.0 | taps bench, extracted core, R1 |
-| t_post, replica trip to SAE | ps | at most 200 at ss_cold | 307 | 480 | 585 | 141 | 338 | taps bench, extracted core, R1 |
+| Bitline capacitance, cell current over slope | fF |  | 33.2 | 31.1 | 35.1 | 33.7 | 29.6 | taps bench, extracted core, R1 |
+| '0' bitline slope | mV/ps | at least 0.2 at ss_hot; at most 0.6 at ss_cold | 0.479 | 0.417 | 0.227 | 0.498 | 0.567 | taps bench, extracted core, R1 |
+| Swing at SAE at tap 0 | mV | at most 200 | 158.0 | 166.9 | 164.6 | 141.5 | 149.5 | taps bench, extracted core, R1 |
+| Least swing added per tap, taps 0 to 4 | mV | at least 225 | 275.3 | 252.1 | 263.9 | 227.1 | 244.5 | taps bench, extracted core, R1 |
+| Largest swing added per tap, taps 0 to 4 | mV | at most 325 | 303.3 | 320.1 | 280.0 | 305.4 | 315.7 | taps bench, extracted core, R1 |
+| Replica lift above the supply at tap 0 | mV | at most 500 | 84.3 | 66.9 | 87.0 | 108.7 | 55.8 | taps bench, extracted core, R1 |
+| t_post, replica trip to SAE | ps | at most 200 at ss_cold | 289 | 477 | 578 | 134 | 334 | taps bench, extracted core, R1 |
 | Swing at 125 C over swing at -40 C, least of taps 1 to 4 | ratio | at least 0.95 at ss_hot |  |  | 0.900 |  |  | tapratio bench, extracted core, R1 |
-| Swing at 125 C over swing at -40 C, largest of taps 1 to 4 | ratio | at most 1.05 at ss_hot |  |  | 0.972 |  |  | tapratio bench, extracted core, R1 |
-| Sense latch offset sigma, 16 latches | mV | at most 10 at ss_cold, ss_hot |  | 8.28 | 8.70 |  | 8.67 | sense bench, schematic, R1 |
-| Sense latch resolve time at 120 mV | ps | at most 800 at ss_cold, sf_cold | 441 | 655 | 678 | 325 | 592 | sense bench, schematic, R1 |
-| Sense latch resolve time, worst mismatch sample | ps | at most 800 at ss_cold, sf_cold |  | 721 | 726 |  | 665 | sense bench, schematic, R1 |
-| DONE after the last SR latch | ps | at least 0 | 172 | 222 | 297 | 186 | 182 | sense bench, schematic, R1 |
-| DONE after the last SR latch, worst mismatch sample | ps | at least 0 at ss_cold, ss_hot |  | 143 | 234 |  | 104 | sense bench, schematic, R1 |
-| '1' droop during the decision | mV | at most 80 at ss_cold, ss_hot | 49.6 | 67.1 | 57.2 | 27.3 | 51.7 | sense bench, schematic, R1 |
-| '1' droop, worst mismatch sample | mV | at most 80 at ss_cold, ss_hot |  | 69.2 | 60.7 |  | 56.0 | sense bench, schematic, R1 |
+| Swing at 125 C over swing at -40 C, largest of taps 1 to 4 | ratio | at most 1.05 at ss_hot |  |  | 0.963 |  |  | tapratio bench, extracted core, R1 |
+| Sense latch offset sigma, 16 latches | mV | at most 10 at ss_cold, ss_hot |  | 7.69 | 8.72 |  | 8.59 | sense bench, schematic, R1 |
+| Sense latch resolve time at 120 mV | ps | at most 800 at ss_cold, sf_cold | 426 | 620 | 651 | 331 | 531 | sense bench, schematic, R1 |
+| Sense latch resolve time, worst mismatch sample | ps | at most 800 at ss_cold, sf_cold |  | 698 | 729 |  | 600 | sense bench, schematic, R1 |
+| DONE after the last SR latch | ps | at least 0 | 211 | 296 | 359 | 192 | 268 | sense bench, schematic, R1 |
+| DONE after the last SR latch, worst mismatch sample | ps | at least 0 at ss_cold, ss_hot |  | 215 | 268 |  | 194 | sense bench, schematic, R1 |
+| '1' droop during the decision | mV | at most 80 at ss_cold, ss_hot | 48.0 | 66.0 | 55.9 | 22.5 | 52.4 | sense bench, schematic, R1 |
+| '1' droop, worst mismatch sample | mV | at most 80 at ss_cold, ss_hot |  | 68.7 | 59.2 |  | 57.3 | sense bench, schematic, R1 |
 | Column match of the '0' bitline slope, drawn core alone | % | at most 2 | 0.400 |  | 0.505 | 0.555 |  | core bench, extracted core, R2 |
 
 ## Energy per read
 
-Energy per read at tt, reading words 0 to 31 in order at 1 MHz, split by the supply branch of each part in the power bench (R1).
+Energy per read, reading words 0 to 31 in order at 1 MHz, split by the supply branch of each part in the power bench (R1). The VREF source's energy is counted in the total.
 
-| Part | Energy per read, pJ |
-|---|---|
-| Word lines and row decoder | 0.58 |
-| Source lines, from the source-line drivers | 0.60 |
-| Replica word line, replica column and its trip | 1.75 |
-| SAE driver, dummy latch and PCHB driver | 0.85 |
-| Bitlines, from the precharge columns | 0.70 |
-| Sense latches and DOUT drivers | 1.98 |
-| Clock gate, read-timer logic and address latches | 0.84 |
-| Total | 7.31 |
+| Part | tt, pJ | ff_hot, pJ |
+|---|---|---|
+| Word lines and row decoder | 0.57 | 0.79 |
+| Source lines, from the source-line drivers | 0.60 | 0.74 |
+| Replica word line, replica column and its trip | 1.76 | 2.71 |
+| SAE driver, dummy latch and PCHB driver | 0.80 | 9.61 |
+| Bitlines, from the precharge columns | 0.54 | 0.70 |
+| Sense latches and DOUT drivers | 1.76 | 2.27 |
+| Clock gate, read-timer logic and address latches | 0.82 | 1.07 |
+| VREF source, into the sampled references | 0.01 | 0.02 |
+| Total | 6.87 | 17.90 |
+
+The controller draws 0.65 pJ per read at tt on its routed hd cells (`make controller`, R3), in a copy of the power bench that simulates those cells in place of the co-simulation, where the macro drew 6.84 pJ. The specification leaves the calibration logic out of the power rows, so the controller's energy is given here beside the total and is not a part of it.
 
 ## Core
 
@@ -113,19 +116,19 @@ The '0' bitline swing at SAE against the tap at every corner, from the taps benc
 
 ## Model
 
-The model (sevrow/model.py) takes the cell current, bitline capacitance, word-line kick, replica timing, latch offset and latch noise from the model bench's block runs at each corner. The latch noise is an estimate from .noise. The table gives the probability that a read of the whole table misreads a bit, against tap and supply (tt from R3, ss_cold from R4, ss_hot from R5).
+The model (sevrow/model.py) takes the cell current, bitline capacitance, word-line kick, replica timing, latch offset and latch noise from the model bench's block runs at each corner. The latch noise is an estimate from .noise. The table gives the probability that a read of the whole table misreads a bit, against tap and supply (tt from R4, ss_cold from R5, ss_hot from R6).
 
 | Corner | VDD, V | Tap 0 | Tap 1 | Tap 2 | Tap 3 | Tap 4 | Tap 5 | Tap 6 | Tap 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.62 | 1.0e+00 | 3.0e-66 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| tt | 1.80 | 1.0e+00 | 1.0e-42 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| tt | 1.98 | 1.0e+00 | 4.0e-29 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_cold | 1.62 | 1.0e+00 | 9.2e-67 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_cold | 1.80 | 1.0e+00 | 1.2e-43 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_cold | 1.98 | 1.0e+00 | 5.4e-31 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_hot | 1.62 | 1.0e+00 | 5.0e-76 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_hot | 1.80 | 1.0e+00 | 1.4e-47 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
-| ss_hot | 1.98 | 1.0e+00 | 2.0e-22 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| tt | 1.62 | 1.0e+00 | 1.2e-91 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| tt | 1.80 | 1.0e+00 | 8.7e-59 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| tt | 1.98 | 1.0e+00 | 1.5e-31 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_cold | 1.62 | 1.0e+00 | 2.7e-85 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_cold | 1.80 | 1.0e+00 | 4.1e-59 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_cold | 1.98 | 1.0e+00 | 9.9e-39 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_hot | 1.62 | 1.0e+00 | 5.3e-93 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_hot | 1.80 | 1.0e+00 | 2.8e-52 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
+| ss_hot | 1.98 | 1.0e+00 | 3.2e-26 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 |
 
 The calibrated tap is the first passing tap plus one, from 1000 seeded draws (seed 1) of latch offsets and cell currents. The plot draws probabilities below 1e-30 at that value.
 
@@ -147,8 +150,11 @@ The calibrated tap is the first passing tap plus one, from 1000 seeded draws (se
 
 | Row | Status | Figure | Pending reason | Run |
 |---|---|---|---|---|
-| t_post | fail | 480 ps (at most 200) at ss_cold | best 480 ps at ss_cold against 200 with the comparator against VREF (clean-clone CI at 908a9bf, 2026-12-25); three comparator designs gave 480 to 850 ps, limited by the pair's headroom and gain-bandwidth at 1.62 V and -40 C | R1 |
-| tap_ratio_min | fail | 0.9001 ratio (at least 0.95) at ss_hot | swing at tap 3 at ss_hot is 0.900 of that at ss_cold against 0.95 (clean-clone CI at 908a9bf, 2026-12-25); three recorded attempts (binary MIM taps twice, thermometer gate-capacitor taps), and the bitline's time to a given swing grows by 1.69 from -40 to 125 C over its first 0.2 V but by 1.95 between 0.7 and 0.8 V, while the replica's grows by 1.70 at every tap | R1 |
+| t_post | error | out_of_reach of t_post: there is no file one-stage symmetric OTA against VREF with a four-cell tail, an inverter and a nand-type SAE latch: 750 to 850 ps at ss_cold (taps bench, failure notes, trip to SAE above 0.2 ns) | best 476.9 ps at ss_cold against 200 (taps bench, signoff sim at 37a6240, 2026-12-25); out of reach after three comparator designs, recorded in signoff/sevrow.toml, because the pair keeps 0.1 to 0.2 V of headroom at 1.62 V and -40 C and the two gates from the trip node to SAE take about 200 ps | R1 |
+| tap_ratio_min | error | out_of_reach of tap_ratio_min: there is no file binary MIM taps on the schematic core, replica of four array cells with an extra keeper: 0.94 and 0.89 at taps 2 and 3 (tapratio bench, failure notes, tap steps and swing ratio outside the budgets) | swing at tap 3 at ss_hot is 0.900 of that at ss_cold against 0.95 (tapratio bench, signoff sim at 37a6240, 2026-12-25); out of reach after three tap designs, recorded in signoff/sevrow.toml, because the bitline's time to a given swing grows by 1.69 to 1.95 from -40 to 125 C while the replica's grows by 1.70 | R1 |
+| energy_pj | fail | 6.8654 pJ (at most 4.5) at tt | 6.88 pJ per read at tt against 4.5, VREF counted (power bench, signoff sim, 2026-12-25); the word line now ends at SAE (bitlines 0.70 to 0.55 pJ) and the sense latch is lighter (1.98 to 1.76 pJ), while five comparator and SAE-latch designs that cut the replica's 1.76 pJ broke t_post or the tap rows (failure notes) | R1 |
+| energy_ff_hot | fail | 17.898 pJ (at most 9) at ff_hot | 17.9 pJ per read at ff_hot against 9 (power bench, signoff sim, 2026-12-25), 9.6 pJ of it the SAE driver's l = 0.15 pfet leaking between reads; a header switched per read cut it to 2.05 pJ and the read to 10.5 pJ, but with the other changes it took the least tap step at ff_hot to 180 mV, so it was not kept (failure notes) | R1 |
+| idle_leakage | fail | 4.38516 uA (at most 1) at ff_hot | 4.39 uA between reads at ff_hot against 1 (power bench, signoff sim, 2026-12-25), the SAE driver's pfet behind a header that only PD turns off; see energy_ff_hot | R1 |
 
 ## Other open cases
 
@@ -156,18 +162,20 @@ Cases of the project's own, outside the specification's rows, as signoff/pending
 
 | Case | Reason and best figure |
 |---|---|
-| crossing_ff_cold_slope | the '0' bitline slope at ff_cold (1.98 V, -40 C) is 0.932 mV/ps against the 0.6 mV/ps budget of ss_cold (make crossings, 2026-12-25); the cell current spans 3.83 times from ss_hot to ff_cold against the window's 3, and 3.88 to 4.00 at cell lengths of 3 to 8 um after three recorded cell lengths; 1.70 of it is the supply, and the macro has no level that does not follow VDD to hold the word line at |
-| crossing_ff_cold_step_max | the largest tap step over taps 0 to 4 at ff_cold is 338.8 mV against 325 (make crossings, 2026-12-25); step 3-4 spreads 1.48 times between ff_cold and ss_cold_cap_low against the 1.44 that the step bounds allow; three recorded attempts (thermometer taps, a varactor kick cancel, resized taps), the last met it at 317.7 mV and broke ff_hot's least step |
-| crossing_ff_hot_cap_high_step_min | the least tap step over taps 0 to 4 at ff_hot_cap_high is 198.8 mV against 225 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 40% more charge there than at ff_hot and sense-enable comes 222 ps earlier at tap 1; three recorded attempts (a varactor cancel, half MIM and half varactor, resized taps), the last met it at 228.2 mV and broke ff_hot and ss_cold_cap_low |
-| crossing_ss_cold_cap_low_tap0 | the tap-0 swing at ss_cold_cap_low is 226.0 mV against 200 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 28% less charge there than at ss_cold, and a charge fixed over corners would need at least 23.6 fF for this case and at most 20.4 fF for ff_hot's least step; three recorded attempts (nfet gate capacitor, varactor, half MIM and half varactor) met it at best at 185.7 mV and broke tap 0 at ss_hot; a read there first passed calibration at tap 1 and misread no word (min_mv 222.7) |
-| ci_time | make check on a clean clone took 231 CPU minutes at commit d523373 and 268 at 756543a (2026-12-25, same figures) against about 180; 21 whole-circuit reads, which the locked rows ask at five corners and 8 samples at each ss corner, take 179 of them at 7.4 to 10.1 minutes each while 8 runs share 8 cores, against 296 s for one read run alone; xtrtol, bypass, reltol, vntol with abstol, a longer print step and a longer maximum step each moved figures past 1 mV or saved nothing |
+| crossing_ff_cold_slope | the '0' bitline slope at ff_cold (1.98 V, -40 C) is 0.932 mV/ps against the 0.6 mV/ps budget of ss_cold (make crossings, 2026-12-25); the cell current spans 3.83 times from ss_hot to ff_cold against the window's 3, and 3.88 to 4.00 at cell lengths of 3 to 8 um after three recorded cell lengths; 1.70 of it is the supply, and the macro has no level that does not follow VDD to hold the word line at; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
+| crossing_ff_cold_step_max | the largest tap step over taps 0 to 4 at ff_cold is 338.8 mV against 325 (make crossings, 2026-12-25); step 3-4 spreads 1.48 times between ff_cold and ss_cold_cap_low against the 1.44 that the step bounds allow; three recorded attempts (thermometer taps, a varactor kick cancel, resized taps), the last met it at 317.7 mV and broke ff_hot's least step; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
+| crossing_ff_hot_cap_high_step_min | the least tap step over taps 0 to 4 at ff_hot_cap_high is 198.8 mV against 225 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 40% more charge there than at ff_hot and sense-enable comes 222 ps earlier at tap 1; three recorded attempts (a varactor cancel, half MIM and half varactor, resized taps), the last met it at 228.2 mV and broke ff_hot and ss_cold_cap_low; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
+| crossing_ss_cold_cap_low_tap0 | the tap-0 swing at ss_cold_cap_low is 226.0 mV against 200 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 28% less charge there than at ss_cold, and a charge fixed over corners would need at least 23.6 fF for this case and at most 20.4 fF for ff_hot's least step; three recorded attempts (nfet gate capacitor, varactor, half MIM and half varactor) met it at best at 185.7 mV and broke tap 0 at ss_hot; a read there first passed calibration at tap 1 and misread no word (min_mv 222.7); measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
+| energy_fault_row | the planted fault comparator_left_on is aimed at the locked power row at tt, which it fails at 494.5 uW, because a fault must turn a passing row into a failing one and energy_pj is not met yet |
+| ci_time | the two-core clean-clone CI (taskset -c 0,1) took 98.0 minutes before the read and modes benches moved to xtrtol=2 and the power bench gained its ff_hot run and a fault; not measured again yet |
 
 ## Sources
 
 | Run | Command | Date | Inputs as of commit | Verdict | Folder |
 |---|---|---|---|---|---|
-| R1 | `signoff run signoff/sevrow.toml` | 2026-12-25 | 26c7119 | OPEN | build/signoff/sevrow |
+| R1 | `signoff run signoff/sevrow.toml` | 2026-12-26 | 5823689 | OPEN | build/signoff/sevrow |
 | R2 | `signoff run signoff/rom_core.toml` | 2026-12-25 | 917fa34 | PASS | build/signoff/rom_core |
-| R3 | `signoff sim`, model at tt | 2026-12-25 | d523373 | not a sign-off | build/model/tt |
-| R4 | `signoff sim`, model at ss_cold | 2026-12-25 | d523373 | not a sign-off | build/model/ss_cold |
-| R5 | `signoff sim`, model at ss_hot | 2026-12-25 | d523373 | not a sign-off | build/model/ss_hot |
+| R3 | `signoff sim`, controller at tt | 2026-12-25 | 5823689 | not a sign-off | build/controller |
+| R4 | `signoff sim`, model at tt | 2026-12-25 | 5823689 | not a sign-off | build/model/tt |
+| R5 | `signoff sim`, model at ss_cold | 2026-12-25 | 5823689 | not a sign-off | build/model/ss_cold |
+| R6 | `signoff sim`, model at ss_hot | 2026-12-25 | 5823689 | not a sign-off | build/model/ss_hot |
