@@ -165,22 +165,22 @@ Five planted faults stand in the configurations, each a patch in tests/faults/ w
 CPU
 ---
 
-`make check` on a clean clone (`.ci/run` of 2026-12-25 at commit d523373, with the model bench, the controller flow and all four planted faults) took 34.4 minutes of wall time and 231 CPU minutes (13731 s user and 138 s system, from `/usr/bin/time -v`) on 8 cores. The clean-clone run before it, at commit 756543a with the same design and the same figures to the last digit, took 39.5 minutes and 268 CPU minutes (15937 s user and 146 s system). Both are above the 180 CPU minutes that a 2-core machine can finish in 120 minutes, and the case stands in `signoff/pending`. The check took 149.7 CPU minutes at commit e15558a on the morning of the same day, without the model bench and the flow. One read at tt took 296 s of CPU run alone (`signoff sim`, 2026-12-25) against 7.4 to 10.1 minutes each while 8 runs shared the 8 cores in CI, so much of each read's CPU time in CI comes from sharing the machine; whether a 2-core machine needs less was not measured. Solver settings that would save time moved figures past 1 mV or 10 ps, and were not kept (doc/failures.rst).
+`.ci/run` on a clean clone of commit b030555 with an empty HOME, pinned to two cores (`taskset -c 0,1`, so that signoff sizes its pool to two runs), took 65.6 minutes of wall time and 123.2 CPU minutes (7306 s user and 89 s system, from `/usr/bin/time -v`) on 2026-12-25, rc 0, against CI's limit of 120 minutes and the project's aim of 90. Other simulations (the crossing runs, `make model`, `make controller` and the power bench at three corners) used the other six cores of the machine during part of that run. The same check at commit 8abda71 took 98.0 minutes on two cores. The read and modes benches now run at `xtrtol=2`, which moved min_mv by at most 0.51 mV and access_ns by at most 6.2 ps against trtol 1 at tt and ss_hot and saved about a fifth of each read (doc/failures.rst), and the power bench runs at ff_hot too, with a fifth planted fault on it at tt. An eight-core run of the same commit was not measured.
 
-Each ngspice run is one thread, and signoff runs 8 at a time. The minutes of each bench below are the sums of its runs' wall times in the d523373 run, from the times of each run's command and log files while 8 runs shared 8 cores, and add up to 224 of the 231 minutes:
+Each ngspice run is one thread. The minutes of each bench below are the sums of its runs' wall times in that two-core run, from the times of each run's files, and add up to 112 of the 123 CPU minutes:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 178.7 (7.4 to 10.1 each) |
-| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 12.1 |
-| power, tt | 1 | 9.0 |
-| crosstemp (calibration at one end, fixed-tap read at the other) | 2 | 8.9 |
-| modes, tt | 1 | 3.6 |
-| taps (5 corners) | 5 | 3.5 |
-| model, tt (block runs and one whole-circuit read) | 1 | 2.8 |
-| standby, ff_hot, with the controller's routed cells | 1 | 2.0 |
+| read (5 corners, 8 mismatch samples at each ss corner) | 21 | 76.8 (3.2 to 4.3 each) |
+| sense (5 corners, 8 samples at ss_cold, ss_hot and sf_cold) | 29 | 10.2 |
+| power, tt and ff_hot | 2 | 9.8 |
+| crosstemp (calibration at one end, fixed-tap read at the other) | 2 | 5.0 |
+| taps (5 corners) | 5 | 2.5 |
+| model, tt (block runs and one whole-circuit read) | 1 | 2.2 |
+| modes, tt | 1 | 2.1 |
 | flow (the controller through the stock OpenROAD flow) | 1 | 1.6 |
-| tapratio | 1 | 1.4 |
+| tapratio | 1 | 1.0 |
+| standby, ff_hot, with the controller's routed cells | 1 | 1.0 |
 | logic (RTL and routed netlist in Icarus) | 1 | under 0.1 |
 
-rom_core.toml's DRC, extraction, LVS and core bench, `make flow`, the planted faults and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and those that were tried and dropped are in doc/failures.rst. After `make check`, `make model` took 6.2 minutes of wall time and 10.7 CPU minutes on the same clone, and `make datasheet` a few seconds.
+rom_core.toml's DRC, extraction, LVS and core bench, `make flow`, the five planted faults (426 s for sevrow's four) and the tests take the rest. The means that cut the first cut's 259 CPU minutes (KLU, a 10 ns largest step, earlier stimulus, a calibration that stops 30 ns after READY) and those that were tried and dropped are in doc/failures.rst. `make crossings` took about 20 minutes on six cores, and `make model` and `make controller` a few minutes each, on a clone of the same commit.
