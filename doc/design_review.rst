@@ -197,7 +197,7 @@ The finished specification was read as a designer would at a design review: the 
      - Energy per read is 7.31 pJ against the specification's 5 uW stretch row, and 5.42 pJ of it is timing and sensing.
      - high
      - Energy by part against a budget, and a row of the project's own, energy_pj, at most 4.5 pJ at tt with the VREF source counted.
-     - power bench, row energy_pj (not met: 6.88 pJ, pending with its best figure).
+     - power bench, row energy_pj (not met: 6.87 pJ in the clean-clone CI at b030555, pending with its best figure).
    * - U3
      - The power figure left out the VREF source's energy, and the co-simulated controller draws nothing although CLKG clocks it on every read.
      - medium
@@ -232,7 +232,7 @@ The finished specification was read as a designer would at a design review: the 
      - A clean-clone CI pinned to two cores took 98.0 minutes against CI's 120-minute limit.
      - high
      - The read and modes benches run at ``xtrtol=2``, shown side by side with trtol 1 at tt and ss_hot to move min_mv by at most 0.51 mV and access_ns by at most 6.2 ps (failure notes). ``xtrtol=2`` with ``reltol=2e-3`` moved min_mv by 2.52 mV and was not kept.
-     - clean-clone ``.ci/run`` under ``taskset -c 0,1``, wall time in the README (measured at the end of this round).
+     - clean-clone ``.ci/run`` under ``taskset -c 0,1``, wall time in the README (65.6 minutes at b030555, 2026-12-25).
    * - U10
      - The encoder wrote the netlist before it drew the layout, so a failed drawing left a new netlist beside the old GDS.
      - low
