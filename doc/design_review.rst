@@ -243,3 +243,40 @@ The finished specification was read as a designer would at a design review: the 
      - medium
      - Not fixed. A header switched per read by PCHB and PD cut the read at ff_hot to 10.49 pJ, but together with the word-line and sense-latch changes it moved the least tap step at ff_hot to 180 mV, so it was not kept (failure notes). Both rows stand in signoff/pending with their figures.
      - power bench at ff_hot in CI, rows energy_ff_hot (at most 9 pJ) and idle_leakage (at most 1 uA between reads).
+
+The same review read the plan's later work, a redundant check row and a second column group, by reading and hand arithmetic (V1 to V5). Neither is built yet, so no test covers these findings, and both parts stand in the project's open work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A check row whose gate alone takes CAL would rise with table row 15, doubling the tap-0 swing or failing every tap.
+     - high
+     - CAL blocks the table rows' predecoded lines, and the check row is a seventeenth row gate of WLEN and CAL with a table row's stack and driver.
+     - not covered yet: the check row is not built.
+   * - V2
+     - A series column select for two groups breaks the kick's common mode, and gating SAE by group adds 30 to 36 mV of tap-0 swing at ss_cold.
+     - high
+     - An identical select always on in each reference path, or 32 latches with a static group enable outside the trip path.
+     - not covered yet: the second group is not built.
+   * - V3
+     - A 0.50 pJ replica lets tap 0 pass at ss_cold, with a four-cell tail or a 4/16 word-line copy.
+     - medium
+     - Replica budget 0.9 pJ from the comparator's current and on-time, keeping the full word-line copy and the eight-cell tail.
+     - taps bench tap-0 swing at ss_cold; power bench energy_replica_pj (1.76 pJ, the budget is not met, failure notes).
+   * - V4
+     - Rows on bitline levels would count charge that returns when the word line falls and the latch pair's inversion charge moves back.
+     - medium
+     - Rows judge energy by part and in total, not these levels.
+     - power bench, energy by part and row energy_pj.
+   * - V5
+     - Two-group rows in CI would take over 400 CPU minutes.
+     - high
+     - The two-group sign-off runs outside CI as a make target on a configuration outside signoff/.
+     - not covered yet: the second group is not built.
