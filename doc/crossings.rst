@@ -32,7 +32,7 @@ ss_cold_cap_low     232.2  562.2  225 to 330    67.5   479.5   0.431
 ff_hot_cap_high     82.3   289.4  207 to 339    107.2  137.8   0.517
 =================== ====== ====== ============= ====== ======= =========
 
-The replica's lift stays under 0.5 V and tap 1 leaves at least 289 mV at every crossing. Tap 0 stays under 200 mV except at fs_cold (200.6 mV, 198.2 mV before) and ss_cold_cap_low (232.2 mV, 226.0 mV before). Reads at both corners (``signoff sim benches/crossings.toml read --corner ss_cold_cap_low,fs_cold --samples 0`` on the same clone and day) first passed calibration at tap 1 and misread no word, with the weakest bitline 220.9 and 224.4 mV from VREF at sense-enable.
+The replica's lift stays under 0.5 V and tap 1 leaves at least 289 mV at every crossing. Tap 0 stays under 200 mV except at fs_cold (200.6 mV, 198.2 mV before) and ss_cold_cap_low (232.2 mV, 226.0 mV before). The read bench at both corners (``signoff sim benches/crossings.toml read --corner ss_cold_cap_low,fs_cold --samples 0`` on the same clone and day) misread no word and left the weakest bitline 220.9 and 224.4 mV from VREF at sense-enable. At fs_cold it first passed calibration at tap 1. At ss_cold_cap_low calibration can first pass at tap 0 (Missed at the crossings), while this read, which calibrates right after the supply ramp with VREF through 500 Ohm and 200 fF, first passed at tap 1.
 
 Sense latches (sense bench) and core (core bench)
 -------------------------------------------------
@@ -59,11 +59,11 @@ The read bench with 8 mismatch samples at ff_hot (1.98 V, 125 C) read every word
 Missed at the crossings
 -----------------------
 
-The row t_post also misses at the ss and ff corners of CI and stands in signoff/pending. Seven cases miss only at a crossing, and each is listed in signoff/pending.
+The row t_post also misses at the ss and ff corners of CI and stands in signoff/pending. Eight cases miss only at a crossing, and each is listed in signoff/pending, the first passing tap at ss_cold_cap_low under the entry of the tap-0 swing there.
 
 At ff_cold the '0' bitline falls at 0.958 mV/ps against the 0.6 mV/ps budget that the plan sets at ss_cold. The cell's current spans 30.55 uA at ff_cold to 8.0 uA at ss_hot, a ratio of 3.8 against the 3 of the slope window, so no cell length holds both ends. The budget exists to keep tap 0 from passing, and tap 0 leaves 146.6 mV at ff_cold. The largest tap step there is 334 mV against 325 (338.8 mV before), because the cold bitline at 1.98 V speeds up at the higher taps while the replica does not.
 
-At ff_hot_cap_high the least step is 207 mV against 225 (198.8 mV before), and the largest is now 339 mV against 325. With the kit's capacitances high, the kick-cancelling MIM capacitor of the replica moves about 40% more charge than at ff_hot, so the replica reaches VREF sooner and sense-enable comes earlier at the low taps, while the bitline falls as at ff_hot. The same capacitor moves 28% less charge at ss_cold_cap_low than at ss_cold, which raises tap 0 there to 232.2 mV against 200 (226.0 mV before). The largest step at ss_cold_cap_low is now 330 mV against 325.
+At ff_hot_cap_high the least step is 207 mV against 225 (198.8 mV before), and the largest is now 339 mV against 325. With the kit's capacitances high, the kick-cancelling MIM capacitor of the replica moves about 40% more charge than at ff_hot, so the replica reaches VREF sooner and sense-enable comes earlier at the low taps, while the bitline falls as at ff_hot. The same capacitor moves 28% less charge at ss_cold_cap_low than at ss_cold, which raises tap 0 there to 232.2 mV against 200 (226.0 mV before). Tap 0 then sits at the edge of reading the check words, so calibration can first pass at tap 0 and keep tap 1, which misses the specification's row on the first passing tap at this crossing. Every word reads right at tap 1. Tap 0 also passes at ss, 1.62 V and 125 C with low passives, a corner that ``make crossings`` does not run. The largest step at ss_cold_cap_low is now 330 mV against 325.
 
 At fs_cold tap 0 leaves 200.6 mV against 200 (198.2 mV before), and a read there still first passed calibration at tap 1.
 

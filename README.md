@@ -59,7 +59,7 @@ The macro's own rows, from the plan's budgets, on the same run:
 | words misread with the tap calibrated at the other temperature end (crosstemp) | 0 | | 0 (tap from 125 C) | 0 (tap from -40 C) | | |
 | bitline distance with that tap (crosstemp) | 120 mV | | 215.8 | 192.7 | | |
 
-The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.963, 0.926, 0.900 and 0.929, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 158, 433, 711, 1015, 1306, 1436, 1565 and 1671 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so tap 1 is the first to pass at every corner and tap 0 never does. Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
+The swing at taps 1 to 4 at ss_hot over the swing at the same tap at ss_cold (tapratio) is 0.963, 0.926, 0.900 and 0.929, against 0.95 to 1.05. The swing at SAE for each tap at tt (taps bench, word 0, bitline 15) is 158, 433, 711, 1015, 1306, 1436, 1565 and 1671 mV for taps 0 to 7. A '0' reads once its swing passes 250 mV plus the latch offset, so at the five sign-off corners tap 1 is the first to pass and tap 0 never does. At ss with low passives tap 0 can pass, and calibration can then keep tap 1 (Crossing runs, doc/crossings.rst). Calibration keeps one tap more than the first that passes, so the macro reads at tap 2.
 
 Model
 -----
@@ -108,7 +108,7 @@ The core, drawn by sevrow/layout.py for tables/cos32.hex (doc/rom_core.png), mea
 
 A second table, tests/cases/walking.hex, was read at tt outside CI on 2026-12-25 at commit 908a9bf (`make rom WORDS=tests/cases/walking.hex`, then `signoff sim signoff/sevrow.toml read --corner tt --samples 0`). No word was misread, calibration first passed at tap 1, the access time was 3.74 ns and the weakest bitline sat 228.1 mV from VREF at SAE. The run took 9.8 CPU minutes.
 
-Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings` on a clean clone of commit b030555, outside CI). Seven cases miss there (tap 0 at ss_cold_cap_low and fs_cold, the least and the largest step at ff_hot_cap_high, the largest step at ss_cold_cap_low, the largest step and the bitline slope at ff_cold), and each stands in `signoff/pending`. The read with mismatch at ff_hot misread no word and left the weakest bitline 185.5 mV from VREF, and reads at ss_cold_cap_low and fs_cold first passed calibration at tap 1.
+Each block's shortest bench at the crossings of the specification's ranges, and a read with 8 mismatch samples at ff_hot, are in doc/crossings.rst (`make crossings` on a clean clone of commit b030555, outside CI). Eight cases miss there (tap 0 at ss_cold_cap_low and fs_cold, the first passing tap at ss_cold_cap_low, the least and the largest step at ff_hot_cap_high, the largest step at ss_cold_cap_low, the largest step and the bitline slope at ff_cold), and each stands in `signoff/pending`. The read with mismatch at ff_hot misread no word and left the weakest bitline 185.5 mV from VREF. The reads at fs_cold and ss_cold_cap_low misread no word and first passed calibration at tap 1. The one at ss_cold_cap_low calibrates right after the supply ramp, which put that case, where tap 0 can pass, on the tap-1 side.
 
 Every row not met stands in `signoff/pending` with its reason and best figure. The failures met while designing are in doc/failures.rst, and the review table in doc/design_review.rst. doc/datasheet.md, written by `make datasheet` from the CI run's figures and the model, gives the ports, timing, results per corner with the source of each figure, energy by part and plots.
 

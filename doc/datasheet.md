@@ -162,12 +162,16 @@ Cases of the project's own, outside the specification's rows, as signoff/pending
 
 | Case | Reason and best figure |
 |---|---|
-| crossing_ff_cold_slope | the '0' bitline slope at ff_cold (1.98 V, -40 C) is 0.932 mV/ps against the 0.6 mV/ps budget of ss_cold (make crossings, 2026-12-25); the cell current spans 3.83 times from ss_hot to ff_cold against the window's 3, and 3.88 to 4.00 at cell lengths of 3 to 8 um after three recorded cell lengths; 1.70 of it is the supply, and the macro has no level that does not follow VDD to hold the word line at; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
-| crossing_ff_cold_step_max | the largest tap step over taps 0 to 4 at ff_cold is 338.8 mV against 325 (make crossings, 2026-12-25); step 3-4 spreads 1.48 times between ff_cold and ss_cold_cap_low against the 1.44 that the step bounds allow; three recorded attempts (thermometer taps, a varactor kick cancel, resized taps), the last met it at 317.7 mV and broke ff_hot's least step; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
-| crossing_ff_hot_cap_high_step_min | the least tap step over taps 0 to 4 at ff_hot_cap_high is 198.8 mV against 225 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 40% more charge there than at ff_hot and sense-enable comes 222 ps earlier at tap 1; three recorded attempts (a varactor cancel, half MIM and half varactor, resized taps), the last met it at 228.2 mV and broke ff_hot and ss_cold_cap_low; measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
-| crossing_ss_cold_cap_low_tap0 | the tap-0 swing at ss_cold_cap_low is 226.0 mV against 200 (make crossings, 2026-12-25); the kick-cancelling MIM capacitor moves 28% less charge there than at ss_cold, and a charge fixed over corners would need at least 23.6 fF for this case and at most 20.4 fF for ff_hot's least step; three recorded attempts (nfet gate capacitor, varactor, half MIM and half varactor) met it at best at 185.7 mV and broke tap 0 at ss_hot; a read there first passed calibration at tap 1 and misread no word (min_mv 222.7); measured on the design before the word line ended at SAE and the sense latch was lightened, make crossings not run again since |
+| crossing_ff_cold_slope | the '0' bitline slope at ff_cold (1.98 V, -40 C) is 0.958 mV/ps against the 0.6 mV/ps budget of ss_cold (make crossings on a clean clone of b030555, 2026-12-25); the cell current spans 3.83 times from ss_hot to ff_cold against the window's 3, and 3.88 to 4.00 at cell lengths of 3 to 8 um after three recorded cell lengths; 1.70 of it is the supply, and the macro has no level that does not follow VDD to hold the word line at |
+| crossing_ff_cold_step_max | the largest tap step over taps 0 to 4 at ff_cold is 334 mV against 325 (make crossings on a clean clone of b030555, 2026-12-25); step 3-4 spreads about 1.48 times between ff_cold and ss_cold_cap_low against the 1.44 that the step bounds allow; three recorded attempts (thermometer taps, a varactor kick cancel, resized taps) |
+| crossing_ff_hot_cap_high_step_min | the least tap step over taps 0 to 4 at ff_hot_cap_high is 207 mV against 225 (make crossings on a clean clone of b030555, 2026-12-25); the kick-cancelling MIM capacitor moves about 40% more charge there than at ff_hot; three recorded attempts (a varactor cancel, half MIM and half varactor, resized taps) |
+| crossing_ss_cold_cap_low_tap0 | the tap-0 swing at ss_cold_cap_low is 232.2 mV against 200 (make crossings on a clean clone of b030555, 2026-12-25); the kick-cancelling MIM capacitor moves 28% less charge there than at ss_cold, and a charge fixed over corners would need at least 23.6 fF for this case and at most 20.4 fF for ff_hot's least step; three recorded attempts (nfet gate capacitor, varactor, half MIM and half varactor); tap 0 there sits at the edge of reading the check words, so calibration can first pass at tap 0 and keep tap 1, which misses the first-passing-tap row at this crossing, while every word reads right at tap 1; tap 0 also passes at ss, 1.62 V and 125 C with low passives |
+| crossing_ff_hot_cap_high_step_max | the largest tap step over taps 0 to 4 at ff_hot_cap_high is 339 mV against 325 (make crossings on a clean clone of b030555, 2026-12-25), new with the lighter sense latch's bitline and the kick-cancelling capacitor's corner; no fix tried yet |
+| crossing_ss_cold_cap_low_step_max | the largest tap step over taps 0 to 4 at ss_cold_cap_low is 330 mV against 325 (make crossings on a clean clone of b030555, 2026-12-25), new with the lighter sense latch's bitline; no fix tried yet |
+| crossing_fs_cold_tap0 | the tap-0 swing at fs_cold is 200.6 mV against 200 (make crossings on a clean clone of b030555, 2026-12-25; 198.2 mV with the previous design); a read there first passed calibration at tap 1 and misread no word (min_mv 224.4); no fix tried yet |
 | energy_fault_row | the planted fault comparator_left_on is aimed at the locked power row at tt, which it fails at 494.5 uW, because a fault must turn a passing row into a failing one and energy_pj is not met yet |
-| ci_time | the two-core clean-clone CI (taskset -c 0,1) took 98.0 minutes before the read and modes benches moved to xtrtol=2 and the power bench gained its ff_hot run and a fault; not measured again yet |
+| later_check_row | the specification's later work: a redundant check row for calibration, not built yet |
+| later_second_group | the specification's later work: a second column group, not built yet |
 
 ## Sources
 
