@@ -58,7 +58,9 @@ PROBABILITY_FLOOR = 1e-30
 PORTS = [
     ("CLK", "input", f"A read starts on the rising edge. At most {CLOCK_MHZ} MHz, {DUTY_PERCENT[0]} to "
                      f"{DUTY_PERCENT[1]}% duty cycle. Gated by PD inside the macro."),
-    ("A[4:0]", "input", "Word address, latched while CLK is high."),
+    ("A[4:0]", "input", "Word address, latched while CLK is high. It must be stable from before the CLK rise until "
+                       "after it, because an address that changes at the rise can misread. Its set-up and hold "
+                       "times are not characterised."),
     ("PD", "input", f"Power-down, active high. Changes only while CLK is low. The first CLK rise after PD falls "
                     f"must come at least t_wake ({T_WAKE_NS} ns) later."),
     ("RST_N", "input", "Start-up reset, active low. Calibration runs after its release, once PD is low."),
@@ -902,7 +904,11 @@ def worst_over(sources, figure):
 def timing_table(sources, document):
     rows = [["Clock frequency", "", f"{CLOCK_MHZ}", "MHz", f"duty cycle {DUTY_PERCENT[0]} to {DUTY_PERCENT[1]}%"],
             ["t_wake, PD fall to the next CLK rise", f"{T_WAKE_NS}", "", "ns",
-             "the read bench's first read after power-down"]]
+             "the read bench's first read after power-down"],
+            ["A[4:0] set-up before the CLK rise", "", "", "ns",
+             "not characterised. A[4:0] must be stable from before the CLK rise until after it, and a change at the "
+             "rise can misread."],
+            ["A[4:0] hold after the CLK rise", "", "", "ns", "not characterised"]]
     for label, figure, digits, unit in (("Access time, CLK rise to DOUT valid", "read.access_ns", 2, "ns"),
                                         ("Calibration, RST_N release to READY", "read.cal_cycles", 0, "cycles")):
         try:

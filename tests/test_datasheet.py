@@ -536,6 +536,15 @@ def test_timing_maximum_in_either_order(tmp_path, config):
     assert "| 7.08 | ns |" in access and "at ss_hot sample 1" in access
 
 
+def test_timing_gives_the_address_window_as_not_characterised(tmp_path, config):
+    sources = sources_of(tmp_path, config, printed=ACCESS)
+    rows = table_lines(datasheet.timing_table(sources, Document(sources)))
+    setup = next(row for row in rows if row.startswith("| A[4:0] set-up"))
+    hold = next(row for row in rows if row.startswith("| A[4:0] hold"))
+    assert "not characterised" in setup and "can misread" in setup
+    assert "not characterised" in hold
+
+
 def controller_folder(tmp_path, text):
     folder = tmp_path / "controller"
     point = folder / "spec" / "controller" / "tt"

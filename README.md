@@ -118,7 +118,7 @@ Ports
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | A read starts on the rising edge. 20 MHz at most, 40 to 60% duty cycle. Gated by PD inside the macro. |
-| A[4:0] | input | Word address, latched while CLK is high. |
+| A[4:0] | input | Word address, latched while CLK is high. It must be stable from before the CLK rise until after it, because an address that changes at the rise can misread. Its set-up and hold times are not characterised. |
 | PD | input | Power-down, active high. Changes only while CLK is low. The first CLK rise after PD falls must come at least t_wake (20 ns) later. |
 | RST_N | input | Start-up reset, active low. Calibration runs after its release, once PD is low. |
 | VREF | input | Sense reference, 250 mV below VDD. |

@@ -9,7 +9,7 @@ Sevrow is the read path of a 512-bit mask ROM in SKY130, built from nfet_01v8 an
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | A read starts on the rising edge. At most 20 MHz, 40 to 60% duty cycle. Gated by PD inside the macro. |
-| A[4:0] | input | Word address, latched while CLK is high. |
+| A[4:0] | input | Word address, latched while CLK is high. It must be stable from before the CLK rise until after it, because an address that changes at the rise can misread. Its set-up and hold times are not characterised. |
 | PD | input | Power-down, active high. Changes only while CLK is low. The first CLK rise after PD falls must come at least t_wake (20 ns) later. |
 | RST_N | input | Start-up reset, active low. Calibration runs after its release, once PD is low. |
 | VREF | input | Sense reference, 250 mV below VDD. |
@@ -26,6 +26,8 @@ In simulation the bench wires the controller's ports CAL, CA[4:0] and TAP[2:0] t
 |---|---|---|---|---|
 | Clock frequency |  | 20 | MHz | duty cycle 40 to 60% |
 | t_wake, PD fall to the next CLK rise | 20 |  | ns | the read bench's first read after power-down |
+| A[4:0] set-up before the CLK rise |  |  | ns | not characterised. A[4:0] must be stable from before the CLK rise until after it, and a change at the rise can misread. |
+| A[4:0] hold after the CLK rise |  |  | ns | not characterised |
 | Access time, CLK rise to DOUT valid |  | 7.54 | ns | worst over the corners and mismatch samples, at ss_hot sample 6 (R1) |
 | Calibration, RST_N release to READY |  | 7 | cycles | worst over the corners and mismatch samples, at ss_cold sample 6 (R1) |
 
