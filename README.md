@@ -167,6 +167,8 @@ CPU
 
 `.ci/run` on a clean clone of commit b030555 with an empty HOME, pinned to two cores (`taskset -c 0,1`, so that signoff sizes its pool to two runs), took 65.6 minutes of wall time and 123.2 CPU minutes (7306 s user and 89 s system, from `/usr/bin/time -v`) on 2026-12-25, rc 0, against CI's limit of 120 minutes and the project's aim of 90. Other simulations (the crossing runs, `make model`, `make controller` and the power bench at three corners) used the other six cores of the machine during part of that run. The same check at commit 8abda71 took 98.0 minutes on two cores. The read and modes benches now run at `xtrtol=2`, which moved min_mv by at most 0.51 mV and access_ns by at most 6.2 ps against trtol 1 at tt and ss_hot and saved about a fifth of each read (doc/failures.rst), and the power bench runs at ff_hot too, with a fifth planted fault on it at tt. An eight-core run of the same commit was not measured.
 
+The same measurement on a clean clone of commit 34d69c1, whose changes after b030555 are to documents and a test of the datasheet generator only, took 104.1 minutes of wall time and 196.4 CPU minutes (11658 s user and 123 s system) on 2026-12-26, rc 0, with every judged figure as at b030555. Its 21 read runs took 132.7 minutes in all (5.0 to 7.2 each), and a read at tt alone on the otherwise idle machine (`signoff sim`, same day) took 5.7 minutes, so the machine ran the same decks about 1.6 times slower that day. That run misses the aim of 90 minutes, and the miss stands in `signoff/pending`.
+
 Each ngspice run is one thread. The minutes of each bench below are the sums of its runs' wall times in that two-core run, from the times of each run's files, and add up to 112 of the 123 CPU minutes:
 
 | Bench | Runs | Minutes |

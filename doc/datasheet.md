@@ -171,6 +171,7 @@ Cases of the project's own, outside the specification's rows, as signoff/pending
 | crossing_ff_hot_cap_high_step_max | the largest tap step over taps 0 to 4 at ff_hot_cap_high is 339 mV against 325 (make crossings on a clean clone of b030555, 2026-12-25), new with the lighter sense latch's bitline and the kick-cancelling capacitor's corner; no fix tried yet |
 | crossing_ss_cold_cap_low_step_max | the largest tap step over taps 0 to 4 at ss_cold_cap_low is 330 mV against 325 (make crossings on a clean clone of b030555, 2026-12-25), new with the lighter sense latch's bitline; no fix tried yet |
 | crossing_fs_cold_tap0 | the tap-0 swing at fs_cold is 200.6 mV against 200 (make crossings on a clean clone of b030555, 2026-12-25; 198.2 mV with the previous design); a read there first passed calibration at tap 1 and misread no word (min_mv 224.4); no fix tried yet |
+| ci_time | the two-core clean-clone CI (taskset -c 0,1) at 34d69c1 took 104.1 minutes against the project's aim of 90 and CI's limit of 120 (2026-12-26), with every figure as at b030555, whose run took 65.6; a read at tt alone (signoff sim, same day) took 5.7 minutes against 3.2 to 4.3 for each read of the run at b030555, so the machine ran the same decks about 1.6 times slower; no change to the benches tried |
 | energy_fault_row | the planted fault comparator_left_on is aimed at the locked power row at tt, which it fails at 494.5 uW, because a fault must turn a passing row into a failing one and energy_pj is not met yet |
 | later_check_row | the specification's later work: a redundant check row for calibration, not built yet |
 | later_second_group | the specification's later work: a second column group, not built yet |
